@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all netlists schematics rtl test clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd build/cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" \
+	  -o . $(CURDIR)/$< >/dev/null
+	@test -s $@
+
+schematics:
+	$(PYTHON) tools/schematic.py
+
+rtl: build/ullboost_ctrl
+
+build/ullboost_ctrl: rtl/ullboost_ctrl.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
