@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all netlists schematics rtl test clean
 
-all: netlists rtl
+all: netlists rtl saves
 
 netlists: $(NETLISTS)
 
@@ -26,12 +26,20 @@ schematics:
 
 rtl: build/ullboost_ctrl
 
-build/ullboost_ctrl: rtl/ullboost_ctrl.sv
+build/ullboost_ctrl: rtl/ullboost_ctrl.sv rtl/ullboost_ctrl_cosim.sv
 	@mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s ullboost_ctrl_cosim -o $@ $^
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 clean:
 	rm -rf build
+
+# benches that judge every transistor store only its terminal nodes
+SAVED := doubler stress
+saves: $(SAVED:%=build/saves/%.spice)
+
+build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spice/*.spice) benches/ullboost_tb.spice
+	@mkdir -p build/saves
+	$(PYTHON) benches/netlist.py $< > $@

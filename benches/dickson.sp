@@ -1,0 +1,44 @@
+unregulated pump against a two-stage diode-connected Dickson pump of equal capacitance, 10 uA
+.include $ROOT/spice/pump.spice
+vdd_src vdd 0 {vdd}
+vref_src vref_s 0 1.2
+rref vref_s vref 10k
+ibias_src vdd nbias dc 1u
+vclk clk_s 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+rclk clk_s clk 200
+rgrant vdd grant 200
+
+* ullboost pump granted both events of every clock
+xbias nbias 0 bias
+xgen clk grant grant grant nbias p1 p2 p3 p4 p5 p6 vdd 0 phase_gen
+vfb_src vfbs 0 1.2
+rfb vfbs vfb 800k
+xrail vref vfb nbias vpump vpump vdd 0 rail
+xpump p1 p2 p3 p4 p5 p6 vpump vmid vout 0 pump
+cload vout 0 100p
+iload vout 0 10u
+
+* Dickson baseline on vdd with the same 36 pF and the same plate drivers
+vclkb clkb_s 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
+rclkb clkb_s clkb 200
+xdrive_d clk clkb vdd vdd vdd vdd phi1 phi2 nc3 nc4 nc5 nc6 vdd 0 driver
+xd1 vdd vdd n1 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
+xc1 n1 phi1 cap_cmim w=110e-6 l=110e-6 m=1
+xd2 n1 n1 n2 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
+xc2 n2 phi2 cap_cmim w=110e-6 l=110e-6 m=1
+xd3 n2 n2 vout_d 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
+cload_d vout_d 0 100p
+iload_d vout_d 0 10u
+
+.ic v(vout)=6.8 v(vmid)=4.6 v(vpump)=2.4 v(vout_d)=5.0 v(n1)=3.0 v(n2)=4.5
+
+.control
+set num_threads=1
+save v(vout) v(vout_d)
+tran 1n 5u
+meas tran vout_pump avg v(vout) from=3u to=5u
+meas tran vout_dickson avg v(vout_d) from=3u to=5u
+let vout_gain_v = vout_pump - vout_dickson
+print vout_pump vout_dickson vout_gain_v
+.endc
+.end

@@ -1,0 +1,106 @@
+"""Waveform measurements of the whole-circuit benches."""
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, needed):
+    """Columns written by ngspice wrdata with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no waveform table {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names:
+        raise MeasureError(f"{path} has no header")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number} is not numeric") from error
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    data = np.array(rows)
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    for name in needed:
+        if name.lower() not in table:
+            raise MeasureError(f"{path} has no column {name}")
+    time = table[names[0].lower()]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} time is not increasing")
+    return table
+
+
+def rising_edges(time, signal, threshold):
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def event_launches(time, plate_a, plate_b, threshold):
+    """Every pumping event raises exactly one bottom plate."""
+    return np.sort(np.concatenate([rising_edges(time, plate_a, threshold),
+                                   rising_edges(time, plate_b, threshold)]))
+
+
+def cycle_starts(launches, clock_period):
+    """Launches that follow a clock with no event open a regulation cycle."""
+    if len(launches) == 0:
+        return launches
+    gaps = np.diff(launches)
+    first = launches[1:][gaps > 1.5 * clock_period]
+    return first
+
+
+def whole_cycles(starts, begin, end):
+    inside = starts[(starts >= begin) & (starts <= end)]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two regulation cycle starts between {begin:g} s and {end:g} s")
+    return inside[0], inside[-1]
+
+
+def _integral(time, values, begin, end):
+    grid = np.concatenate([[begin], time[(time > begin) & (time < end)], [end]])
+    return np.trapezoid(np.interp(grid, time, values), grid)
+
+
+def mean(time, values, begin, end):
+    return _integral(time, values, begin, end) / (end - begin)
+
+
+def ripple(time, values, begin, end):
+    inside = (time >= begin) & (time <= end)
+    return float(values[inside].max() - values[inside].min())
+
+
+def efficiency_pct(time, vout, idd, vdd, iload, cload, begin, end):
+    """Vout*Iout over Vdd*Idd between two points at the same place of a regulation cycle.
+
+    idd is the current drawn from the supply, positive when drawn.
+    """
+    energy_in = vdd * _integral(time, idd, begin, end)
+    if energy_in <= 0:
+        raise MeasureError("supply energy is not positive; check the sign of idd")
+    stored = 0.5 * cload * (np.interp(end, time, vout) ** 2 - np.interp(begin, time, vout) ** 2)
+    energy_out = iload * _integral(time, vout, begin, end) + stored
+    return 100.0 * energy_out / energy_in
+
+
+def largest_step(time, vout, launches, settle):
+    """Largest rise of vout across one event, read a settle time after its launch."""
+    if len(launches) == 0:
+        raise MeasureError("no event was launched")
+    after = np.interp(launches + settle, time, vout)
+    before = np.interp(launches, time, vout)
+    return float((after - before).max())

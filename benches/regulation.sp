@@ -1,0 +1,27 @@
+whole circuit in regulation at 10 uA, from near-steady state
+.include $ROOT/spice/pump.spice
+.include $ROOT/spice/ullboost.spice
+.param iload=10u
+.include $ROOT/benches/ullboost_tb.spice
+ven en_s 0 {vdd_core}
+
+* near-steady start, so the comparator reports high at its first decision
+.ic v(vout)=6.05 v(xdut.vmid)=4.4 v(xdut.vpump)=2.4
+
+.control
+set num_threads=1
+save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(ready)
+tran 1n 6u
+let idd = -i(vdd_src)
+let idd_rail = -i(vm_rail)
+let idd_gen = -i(vm_gen)
+let idd_cmp = -i(vm_cmp)
+let idd_ls = -i(vm_ls)
+let plate_a = v(xdut.xpump.bp_a)
+let plate_b = v(xdut.xpump.bp_b)
+let out = v(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata regulation.dat out idd idd_rail idd_gen idd_cmp idd_ls plate_a plate_b
+.endc
+.end

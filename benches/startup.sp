@@ -1,0 +1,18 @@
+whole circuit from the disabled state, en rising at 1 us, 100 pF and 10 uA
+.include $ROOT/spice/pump.spice
+.include $ROOT/spice/ullboost.spice
+.param iload=10u
+.include $ROOT/benches/ullboost_tb.spice
+ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd_core})
+
+.control
+set num_threads=1
+save v(vout) v(ready) v(xdut.vmid) v(xdut.vpump)
+tran 1n 14u
+let out = v(vout)
+let ready_level = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat out ready_level
+.endc
+.end

@@ -1,0 +1,34 @@
+* testbench around ullboost_core: metered supplies, bench sources and the output load
+* en, iload and the run itself are set by each bench
+
+vdd_src vdd 0 {vdd}
+vm_rail vdd vdd_rail 0
+vm_gen vdd vdd_gen 0
+vm_cmp vdd vdd_cmp 0
+vm_ls vdd vdd_ls 0
+vcore_src vdd_core 0 {vdd_core}
+
+* reference, bias and clock, each through a real source
+vref_src vref_s 0 1.2
+rref vref_s vref 10k
+ibias_src vdd ibias dc 1u
+vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
+rclk clk_s clk 200
+ren en_s en 200
+
+* mid trim code 8
+vtrim3 trim3_s 0 {vdd_core}
+vtrim0 trim0_s 0 0
+vtrim1 trim1_s 0 0
+vtrim2 trim2_s 0 0
+rtrim3 trim3_s trim3 200
+rtrim0 trim0_s trim0 200
+rtrim1 trim1_s trim1 200
+rtrim2 trim2_s trim2 200
+
+* load
+cload vout 0 100p
+iload vout 0 {iload}
+
+xdut vdd_rail vdd_gen vdd_cmp vdd_ls 0 vdd_core clk en trim0 trim1 trim2 trim3 vref ibias vout ready
++ ullboost_core

@@ -1,0 +1,40 @@
+from schematic import Cell
+
+cell = Cell("doubler", [("vin", "inout"), ("vout", "inout"), ("bp_a", "in"), ("bp_b", "in"),
+                        ("g3", "in"), ("g4", "in"), ("g5", "in"), ("g6", "in"), ("vss", "inout")])
+cell.note("all-PMOS six-phase doubler, after the all-PMOS cell of Ismail (2015), section 4.3.2")
+cell.note("every well is switched to the higher of its device's two channel nodes")
+
+sides = {"a": ("b", "bp_a", "g3", "g5"), "b": ("a", "bp_b", "g4", "g6")}
+for side, (other, plate, boost, strobe) in sides.items():
+    top, gate, reset = f"t{side}", f"gi{side}", f"gr{side}"
+    well_out, well_in = f"nwo{side}", f"nwi{side}"
+
+    cell.mim(f"CF{side}", top, plate, w=63, l=63, why="6 pF fly capacitor, 28 mV event step on 100 pF")
+
+    cell.pmos(f"MO{side}", d=top, g=f"t{other}", s="vout", b=well_out, w=20, l=0.45,
+              why="output switch, 1 kOhm so an event settles in 10 ns")
+    cell.pmos(f"MOW{side}", d=well_out, g="vout", s=top, b=well_out, w=1, l=0.45, why="well to top plate")
+    cell.pmos(f"MOV{side}", d=well_out, g=top, s="vout", b=well_out, w=1, l=0.45, why="well to output")
+
+    cell.pmos(f"MI{side}", d=top, g=gate, s="vin", b=well_in, w=20, l=0.45,
+              why="input switch, refills a drop of 0.5 V in 10 ns")
+    cell.pmos(f"MIW{side}", d=well_in, g="vin", s=top, b=well_in, w=1, l=0.45, why="well to top plate")
+    cell.pmos(f"MIV{side}", d=well_in, g=top, s="vin", b=well_in, w=1, l=0.45, why="well to input")
+    cell.mim(f"CB{side}", gate, boost, w=12, l=12, why="0.22 pF boost, four times the switch gate")
+    cell.pmos(f"MF{side}", d=gate, g="vin", s=top, b=well_in, w=2, l=0.45,
+              why="follower holds the gate at the top plate while it is high")
+    cell.pmos(f"MR{side}", d=gate, g=reset, s="vin", b=well_in, w=2, l=0.45,
+              why="resets the gate to the stage input before the boost step")
+    cell.mim(f"CR{side}", reset, strobe, w=5, l=5, why="38 fF strobe, ten times the reset gate")
+    cell.pmos(f"MFR{side}", d=reset, g="vin", s=top, b=well_in, w=1, l=0.45,
+              why="follower keeps the reset switch off while the top is high")
+
+    cell.wire(f"CWT{side}", top, "vss", "60f", why="estimated top plate wiring")
+    cell.wire(f"CWB{side}", plate, "vss", "250f", why="estimated bottom plate to substrate, 4% of the fly capacitor")
+    cell.wire(f"CWG{side}", gate, "vss", "10f", why="estimated gate wiring")
+    cell.wire(f"CWR{side}", reset, "vss", "5f", why="estimated strobe wiring")
+
+cell.pmos("MD", d="vout", g="vout", s="vin", b="vout", w=4, l=0.45,
+          why="precharge diode keeps vout within a threshold of vin")
+cell.wire("CWO", "vout", "vss", "50f", why="estimated output wiring")

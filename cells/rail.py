@@ -1,0 +1,37 @@
+from schematic import Cell
+
+cell = Cell("rail", [("vref", "in"), ("vfb", "in"), ("nbias", "in"), ("vpump", "inout"), ("vsense", "in"),
+                     ("vdd", "inout"), ("vss", "inout")])
+cell.note("pump rail, vpump = vref + vfb, so the pump starts weak and strengthens as the output rises")
+cell.note("two PMOS pairs share one output, so vpump/2 settles at the mean of vref and vfb")
+cell.note("vsense is tied to vpump at the level above and kept apart only to break the loop in its bench")
+
+cell.rhigh("R1", "vsense", "vhalf", w=0.5, l=406, why="1.2 MOhm, the divider is the 1 uA least load")
+cell.rhigh("R2", "vhalf", "vss", w=0.5, l=406, why="equal half, ratio 0.5")
+
+cell.nmos("MB1", d="pbias", g="nbias", s="vss", b="vss", w=1, l=4, why="unit, 1 uA into the tail mirror")
+cell.pmos("MB2", d="pbias", g="pbias", s="vdd", b="vdd", w=2, l=2, why="tail mirror master")
+cell.pmos("MT1", d="tail1", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
+cell.pmos("MT2", d="tail2", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
+
+cell.rhigh("RS1", "tail1", "sa", w=0.5, l=338, why="1 MOhm degeneration, pair stays linear over 0.6 V")
+cell.rhigh("RS2", "tail1", "sb", w=0.5, l=338, why="1 MOhm degeneration")
+cell.rhigh("RS3", "tail2", "sc", w=0.5, l=338, why="1 MOhm degeneration")
+cell.rhigh("RS4", "tail2", "sd", w=0.5, l=338, why="1 MOhm degeneration")
+cell.pmos("MA", d="na", g="vref", s="sa", b="tail1", w=4, l=2, why="PMOS pair takes inputs down to 0 V")
+cell.pmos("MB", d="nb", g="vhalf", s="sb", b="tail1", w=4, l=2, why="pair with vref")
+cell.pmos("MC", d="na", g="vfb", s="sc", b="tail2", w=4, l=2, why="pair with vfb, which starts at 0 V")
+cell.pmos("MD", d="nb", g="vhalf", s="sd", b="tail2", w=4, l=2, why="pair with vfb")
+
+cell.nmos("MNA", d="na", g="na", s="vss", b="vss", w=1, l=4, why="sum of the reference sides")
+cell.nmos("MNB", d="nb", g="nb", s="vss", b="vss", w=1, l=4, why="sum of the feedback sides")
+cell.nmos("MNB2", d="gate", g="nb", s="vss", b="vss", w=1, l=4, why="sinks the feedback sum from the gate")
+cell.nmos("MNA2", d="up", g="na", s="vss", b="vss", w=1, l=4, why="reference sum to the PMOS mirror")
+cell.pmos("MP1", d="up", g="up", s="vdd", b="vdd", w=2, l=2, why="mirror, long for gain")
+cell.pmos("MP2", d="gate", g="up", s="vdd", b="vdd", w=2, l=2, why="sources the reference sum into the gate")
+
+cell.pmos("M6", d="vpump", g="gate", s="vdd", b="vdd", w=60, l=0.45, ng=6,
+          why="pass device, 600 uA of start-up current at 0.6 V dropout, slow_cold")
+cell.mim("C1", "gate", "vpump", w=36, l=36, why="2 pF Miller capacitor, unity gain near 60 kHz")
+cell.mim("C2", "vpump", "vss", w=163, l=163, why="40 pF reservoir, an event dips the rail by about 0.2 V")
+cell.wire("C3", "gate", "vss", "20f", why="estimated gate wiring")
