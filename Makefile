@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl test clean
+.PHONY: all netlists schematics rtl saves test clean regulate doubler-check
 
 all: netlists rtl saves
 
@@ -30,6 +30,14 @@ build/ullboost_ctrl: rtl/ullboost_ctrl.sv rtl/ullboost_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -s ullboost_ctrl_cosim -o $@ $^
 
+# controller bench in icarus, and the controller from rtl to a routed layout
+.PHONY: logic flow
+logic:
+	sh benches/logic/run.sh
+
+flow:
+	sh flow/run.sh
+
 test:
 	$(PYTHON) -m pytest -q tests
 
@@ -37,9 +45,16 @@ clean:
 	rm -rf build
 
 # benches that judge every transistor store only its terminal nodes
-SAVED := doubler stress
+SAVED := doubler stress reenable
 saves: $(SAVED:%=build/saves/%.spice)
 
 build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spice/*.spice) benches/ullboost_tb.spice
 	@mkdir -p build/saves
 	$(PYTHON) benches/netlist.py $< > $@
+
+# the whole circuit at tt, then the design review's doubler checks at every corner
+regulate: all
+	signoff sim signoff/ullboost.toml regulation --corner tt --samples 0
+
+doubler-check: all
+	for corner in tt slow_cold fast_hot; do signoff sim signoff/ullboost.toml doubler --corner $$corner; done

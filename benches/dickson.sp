@@ -30,6 +30,9 @@ xd3 n2 n2 vout_d 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 cload_d vout_d 0 100p
 iload_d vout_d 0 10u
 
+* transient steps as with the controller present, which phase_gen needs to converge
+.option trtol=1
+
 .ic v(vout)=6.8 v(vmid)=4.6 v(vpump)=2.4 v(vout_d)=5.0 v(n1)=3.0 v(n2)=4.5
 
 .control

@@ -1,8 +1,9 @@
 whole circuit in regulation at 10 uA, from near-steady state
 .include $ROOT/spice/pump.spice
 .include $ROOT/spice/ullboost.spice
-.param iload=10u
+.param iload=10u vsupply={vdd}
 .include $ROOT/benches/ullboost_tb.spice
+vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
 
 * near-steady start, so the comparator reports high at its first decision
@@ -11,12 +12,12 @@ ven en_s 0 {vdd_core}
 .control
 set num_threads=1
 save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(ready)
-tran 1n 6u
+tran 1n 5u 0 4n
 let idd = -i(vdd_src)
-let idd_rail = -i(vm_rail)
-let idd_gen = -i(vm_gen)
-let idd_cmp = -i(vm_cmp)
-let idd_ls = -i(vm_ls)
+let idd_rail = i(vm_rail)
+let idd_gen = i(vm_gen)
+let idd_cmp = i(vm_cmp)
+let idd_ls = i(vm_ls)
 let plate_a = v(xdut.xpump.bp_a)
 let plate_b = v(xdut.xpump.bp_b)
 let out = v(vout)

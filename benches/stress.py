@@ -37,7 +37,8 @@ def worst_pairs(devices, names, data, spans):
     return worst
 
 
-def spans_of(time, ready, en_sync, threshold, t_on, t_off, t_again):
+def startup_spans(time, ready, en_sync, threshold, t_on):
+    """First events, each soft-start step and regulation after the hand-over."""
     def row(moment):
         return int(np.searchsorted(time, moment))
 
@@ -53,20 +54,33 @@ def spans_of(time, ready, en_sync, threshold, t_on, t_off, t_again):
         begin = sync + step * SOFT_STEP
         end = handover if share == 100 else min(sync + (step + 1) * SOFT_STEP, handover)
         spans[f"soft{share}"] = (row(begin), row(end))
-    spans["regulation"] = (row(handover), row(t_off))
-    spans["off"] = (row(t_off), row(t_again))
-    spans["reenable"] = (row(t_again), len(time))
+    spans["regulation"] = (row(handover), len(time))
     spans["max"] = (0, len(time))
     return spans, handover
+
+
+def reenable_spans(time, t_settle, t_off, t_again):
+    """Regulation before the disable, the time off and the re-enable."""
+    def row(moment):
+        return int(np.searchsorted(time, moment))
+
+    if not t_settle < t_off < t_again < time[-1]:
+        raise MeasureError("the disable and re-enable times do not fall inside the run in order")
+    spans = {"regulation": (row(t_settle), row(t_off)), "off": (row(t_off), row(t_again)),
+             "reenable": (row(t_again), len(time)), "max": (row(t_settle), len(time))}
+    return spans
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--raw", default="stress.raw")
-    parser.add_argument("--on", type=float, required=True, help="en rises")
-    parser.add_argument("--off", type=float, required=True, help="en falls")
-    parser.add_argument("--again", type=float, required=True, help="en rises again")
+    parser.add_argument("--on", type=float, help="en rises, from the disabled state")
+    parser.add_argument("--settle", type=float, help="start of the regulation span of a re-enable run")
+    parser.add_argument("--off", type=float, help="en falls")
+    parser.add_argument("--again", type=float, help="en rises again")
     args = parser.parse_args(argv)
+    if (args.on is None) == (args.off is None):
+        parser.error("give either --on, or --settle, --off and --again")
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     threshold = 0.5 * float(os.environ["SIGNOFF_VDD_CORE"])
     try:
@@ -75,15 +89,17 @@ def main(argv=None):
         if names[0] != "time":
             raise MeasureError("the raw file's scale is not time")
         time = np.asarray(data[:, 0])
-        spans, handover = spans_of(time, np.asarray(data[:, names.index("ready")]),
-                                   np.asarray(data[:, names.index("xdut.en_sync")]), threshold,
-                                   args.on, args.off, args.again)
+        if args.on is not None:
+            spans, handover = startup_spans(time, np.asarray(data[:, names.index("ready")]),
+                                            np.asarray(data[:, names.index("xdut.en_sync")]), threshold, args.on)
+            print(f"handover_us = {1e6 * (handover - args.on):.4g}")
+        else:
+            spans = reenable_spans(time, args.settle, args.off, args.again)
         worst = worst_pairs(devices, names, data, spans)
     except (MeasureError, NetlistError, RawError, ValueError) as error:
         print(f"stress measurement failed: {error}", file=sys.stderr)
         return 1
     print(f"transistors = {len(devices)}")
-    print(f"handover_us = {1e6 * (handover - args.on):.4g}")
     for span, (volts, device, pair) in worst.items():
         if volts < 0:
             print(f"span {span} is empty: hand-over came first")

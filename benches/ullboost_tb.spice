@@ -1,7 +1,8 @@
 * testbench around ullboost_core: metered supplies, bench sources and the output load
-* en, iload and the run itself are set by each bench
+* the clock, en, iload, vsupply and the run itself are set by each bench
+* clock rising edges at 50 ns + k 100 ns
 
-vdd_src vdd 0 {vdd}
+vdd_src vdd 0 {vsupply}
 vm_rail vdd vdd_rail 0
 vm_gen vdd vdd_gen 0
 vm_cmp vdd vdd_cmp 0
@@ -12,7 +13,6 @@ vcore_src vdd_core 0 {vdd_core}
 vref_src vref_s 0 1.2
 rref vref_s vref 10k
 ibias_src vdd ibias dc 1u
-vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 200
 ren en_s en 200
 

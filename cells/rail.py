@@ -14,14 +14,11 @@ cell.pmos("MB2", d="pbias", g="pbias", s="vdd", b="vdd", w=2, l=2, why="tail mir
 cell.pmos("MT1", d="tail1", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
 cell.pmos("MT2", d="tail2", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
 
-cell.rhigh("RS1", "tail1", "sa", w=0.5, l=338, why="1 MOhm degeneration, pair stays linear over 0.6 V")
-cell.rhigh("RS2", "tail1", "sb", w=0.5, l=338, why="1 MOhm degeneration")
-cell.rhigh("RS3", "tail2", "sc", w=0.5, l=338, why="1 MOhm degeneration")
-cell.rhigh("RS4", "tail2", "sd", w=0.5, l=338, why="1 MOhm degeneration")
-cell.pmos("MA", d="na", g="vref", s="sa", b="tail1", w=4, l=2, why="PMOS pair takes inputs down to 0 V")
-cell.pmos("MB", d="nb", g="vhalf", s="sb", b="tail1", w=4, l=2, why="pair with vref")
-cell.pmos("MC", d="na", g="vfb", s="sc", b="tail2", w=4, l=2, why="pair with vfb, which starts at 0 V")
-cell.pmos("MD", d="nb", g="vhalf", s="sd", b="tail2", w=4, l=2, why="pair with vfb")
+cell.pmos("MA", d="na", g="vref", s="tail1", b="tail1", w=1, l=20,
+          why="long PMOS pair, gm near 1 uS and a linear range near 0.8 V, takes inputs down to 0 V")
+cell.pmos("MB", d="nb", g="vhalf", s="tail1", b="tail1", w=1, l=20, why="pair with vref")
+cell.pmos("MC", d="na", g="vfb", s="tail2", b="tail2", w=1, l=20, why="pair with vfb, which starts at 0 V")
+cell.pmos("MD", d="nb", g="vhalf", s="tail2", b="tail2", w=1, l=20, why="pair with vfb")
 
 cell.nmos("MNA", d="na", g="na", s="vss", b="vss", w=1, l=4, why="sum of the reference sides")
 cell.nmos("MNB", d="nb", g="nb", s="vss", b="vss", w=1, l=4, why="sum of the feedback sides")

@@ -107,19 +107,29 @@ def test_worst_pair_refuses_missing_node():
         stress.worst_pairs(two_devices(), names, np.zeros((3, 5)), {"max": (0, 3)})
 
 
-def test_spans_follow_enable_and_handover():
-    time = np.linspace(0, 20e-6, 20001)
-    en_sync = ((time > 1.2e-6) & (time < 14e-6)).astype(float)
-    ready = ((time > 6.0e-6) & (time < 14e-6)).astype(float)
-    spans, handover = stress.spans_of(time, ready, en_sync, 0.5, 1e-6, 14e-6, 17e-6)
-    assert handover == pytest.approx(6.0e-6, abs=2e-9)
+def test_startup_spans_follow_enable_and_handover():
+    time = np.linspace(0, 12e-6, 12001)
+    en_sync = (time > 1.2e-6).astype(float)
+    ready = (time > 5.5e-6).astype(float)
+    spans, handover = stress.startup_spans(time, ready, en_sync, 0.5, 1e-6)
+    assert handover == pytest.approx(5.5e-6, abs=2e-9)
     assert time[spans["soft25"][0]] == pytest.approx(1.2e-6, abs=2e-9)
     assert time[spans["soft50"][0]] == pytest.approx(2.8e-6, abs=2e-9)
-    assert spans["soft100"][1] == spans["regulation"][0]
-    assert time[spans["reenable"][0]] == pytest.approx(17e-6, abs=2e-9)
+    assert time[spans["soft75"][1]] == pytest.approx(5.5e-6, abs=2e-9)
+    assert spans["soft100"][1] <= spans["soft100"][0]
+    assert spans["regulation"][1] == len(time)
 
 
-def test_spans_need_a_handover():
+def test_startup_spans_need_a_handover():
     time = np.linspace(0, 10e-6, 1001)
     with pytest.raises(MeasureError):
-        stress.spans_of(time, np.zeros_like(time), np.ones_like(time), 0.5, 1e-6, 8e-6, 9e-6)
+        stress.startup_spans(time, np.zeros_like(time), np.ones_like(time), 0.5, 1e-6)
+
+
+def test_reenable_spans_in_order():
+    time = np.linspace(0, 35e-6, 3501)
+    spans = stress.reenable_spans(time, 0.5e-6, 1.5e-6, 32.5e-6)
+    assert time[spans["off"][0]] == pytest.approx(1.5e-6, abs=1e-8)
+    assert time[spans["reenable"][0]] == pytest.approx(32.5e-6, abs=1e-8)
+    with pytest.raises(MeasureError):
+        stress.reenable_spans(time, 0.5e-6, 32.5e-6, 1.5e-6)

@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -20 60 140 {}
+T {phase_gen} -55 -40 0 0 0.3 0.3 {}
+T {@name} -55 -60 0 0 0.25 0.25 {}
+L 7 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=clk_hv dir=in}
+T {clk_hv} -55 -10 0 0 0.2 0.2 {}
+L 7 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=grant0_hv dir=in}
+T {grant0_hv} -55 10 0 0 0.2 0.2 {}
+L 7 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=grant1_hv dir=in}
+T {grant1_hv} -55 30 0 0 0.2 0.2 {}
+L 7 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=en_hv dir=in}
+T {en_hv} -55 50 0 0 0.2 0.2 {}
+L 7 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=nbias dir=in}
+T {nbias} -55 70 0 0 0.2 0.2 {}
+L 7 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=p1 dir=out}
+T {p1} -55 90 0 0 0.2 0.2 {}
+L 7 -80 120 -60 120 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=p2 dir=out}
+T {p2} -55 110 0 0 0.2 0.2 {}
+L 7 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=p3 dir=out}
+T {p3} 55 -10 0 1 0.2 0.2 {}
+L 7 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=p4 dir=out}
+T {p4} 55 10 0 1 0.2 0.2 {}
+L 7 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=p5 dir=out}
+T {p5} 55 30 0 1 0.2 0.2 {}
+L 7 80 60 60 60 {}
+B 5 77.5 57.5 82.5 62.5 {name=p6 dir=out}
+T {p6} 55 50 0 1 0.2 0.2 {}
+L 7 80 80 60 80 {}
+B 5 77.5 77.5 82.5 82.5 {name=vdd dir=inout}
+T {vdd} 55 70 0 1 0.2 0.2 {}
+L 7 80 100 60 100 {}
+B 5 77.5 97.5 82.5 102.5 {name=vss dir=inout}
+T {vss} 55 90 0 1 0.2 0.2 {}

@@ -1,0 +1,18 @@
+current_design ullboost_ctrl
+
+set clock_period 100.0
+set io_fraction 0.2
+
+create_clock -name clk -period $clock_period [get_ports clk]
+set_input_delay [expr {$clock_period * $io_fraction}] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
+
+# level shifter inputs
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}

@@ -1,0 +1,76 @@
+# ullboost
+
+ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope and accelerometer front ends of an automotive inertial sensor chip. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on IHP SG13G2 sg13_hv devices and drives 100 pF with 10 uA. Two cascaded all-PMOS six-phase voltage doublers, after the all-PMOS cell in section 4.3.2 of Ismail, *High-Voltage Generation and Drive in Low-Voltage CMOS Technology* (doctoral dissertation, 2015), raise a pump rail of about 2.4 V to 6.0 V. Every gate of the doubler reaches its level in two steps of one rail swing, so no terminal pair sees more than the rail plus a stage drop.
+
+```
+ core domain (vdd_core)          |  pump domain (vdd)
+                                 |
+ clk ──────┬────────────────────►|─ level_up ─ clk_hv ─┬──────────────────────────► comparator strobe
+           ▼                     |                     ▼
+ en ──► ullboost_ctrl ─grant────►|─ level_up ──────► phase_gen ─► driver ─► doubler ─vmid─► doubler ─┬─► vout
+           ▲    ├─ en_sync──────►|─ level_up ─ en_hv ──┘            │ vpump                 (stage 2) │  100 pF
+           │    └─► ready        |                                 rail ◄── vref, vfb                │  10 uA
+           └──── cmp_core ◄──────|─ level_down ◄─ comparator ◄─ vfb ◄─────── divider ◄──────────────┘
+ trim[3:0] ─────────────────────►|─ level_up ─────────────────────────────► divider taps
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Operation
+
+The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, 16 clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
+
+An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 10 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 22 ns at tt.
+
+The rail cell regulates vpump to vref + vfb. It is 1.2 V while the output is low and 2.4 V in regulation, so the first events of a start-up move little charge and stress nothing. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump.
+
+While en_sync is low, phase_gen launches no event and ends in its rest state with at most one ordered event, and the doublers hold their charge. A diode-connected PMOS from each stage's input to its output keeps vmid within a threshold of vout while the output discharges.
+
+## Ports
+
+| Port | Direction | Domain | Description |
+|---|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V | pump supply and ground |
+| vdd_core | supply | 1.08 to 1.32 V | controller and level shifter low side |
+| clk | input | core | 10 MHz clock |
+| en | input | core | enable, asynchronous |
+| trim[3:0] | input | core | static trim code, 8 is mid code |
+| vref | input | analog | 1.2 V reference, 10 kOhm source |
+| ibias | input | analog | 1 uA bias current drawn from vdd by the source |
+| vout | output | 6.0 V | regulated output, 100 pF and 10 uA load |
+| ready | output | core | soft-start done, output in regulation |
+
+spice/ullboost.spice holds `ullboost` with these ports and `ullboost_core`, which brings out one supply pin for each group of blocks (rail and pump, phase generator, comparator and divider, level shifters) so that a testbench can meter them apart.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics and symbols, drawn by tools/schematic.py from the device list in cells/NAME.py with the reason for each size |
+| spice | the pump level (two stages, vmid reservoir, drivers) and the top level with the controller in d_cosim |
+| rtl | the controller and its d_cosim wrapper |
+| benches | ngspice testbenches and the measurement scripts that read their waveforms |
+| flow | OpenROAD flow script of the controller |
+| signoff | the sign-off configuration, the locked limits and the list of open items |
+| tests | pytest cases of the measurement scripts, with their inputs in tests/cases |
+| doc | design review table and design notes |
+
+## Set-up and use
+
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow under $FLOW_HOME, and ngspice, xschem, Icarus Verilog, Yosys, OpenROAD and KLayout on the PATH. The project also needs `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+
+The whole circuit at tt, printing the regulated output and the other regulation figures:
+
+    make regulate
+
+The tests of the measurement scripts:
+
+    make test
+
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items. The doubler checks of the design review run with `make doubler-check`.
+
+## Open items
+
+signoff/pending lists every row of the specification that is not met yet, each with its best figure and the reason, and every part that is not built yet.
