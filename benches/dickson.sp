@@ -33,7 +33,7 @@ iload_d vout_d 0 10u
 * transient steps as with the controller present, which phase_gen needs to converge
 .option trtol=1
 
-.ic v(vout)=6.8 v(vmid)=4.6 v(vpump)=2.4 v(vout_d)=5.0 v(n1)=3.0 v(n2)=4.5
+.ic v(vout)=6.8 v(vmid)=4.6 v(vout_d)=5.0 v(n1)=3.0 v(n2)=4.5
 
 .control
 set num_threads=1

@@ -104,3 +104,25 @@ def largest_step(time, vout, launches, settle):
     after = np.interp(launches + settle, time, vout)
     before = np.interp(launches, time, vout)
     return float((after - before).max())
+
+
+def quiescent_current(time, vout, idd, launch, settle, end):
+    """Mean supply current of a regulation cycle with no load, from one event and the quiet time after it.
+
+    With no load a cycle is longer than a bench can run, so it is rebuilt: the event's own charge comes
+    back once every step / droop seconds, on top of the idle current.
+    """
+    quiet = (time >= launch + settle) & (time <= end)
+    if quiet.sum() < 10 or end - launch - settle < 1e-6:
+        raise MeasureError("less than 1 us of quiet time after the event")
+    idle = mean(time, idd, launch + settle, end)
+    slope = np.polyfit(time[quiet], vout[quiet], 1)[0]
+    if slope >= 0:
+        raise MeasureError("the output does not droop after the event")
+    before = np.interp(launch, time, vout)
+    after = np.interp(launch + settle, time, vout) - slope * settle
+    step = after - before
+    if step <= 0:
+        raise MeasureError("the event did not raise the output")
+    charge = _integral(time, idd - idle, launch, launch + settle)
+    return idle + charge * (-slope) / step, step, -slope

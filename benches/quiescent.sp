@@ -1,11 +1,12 @@
-whole circuit in regulation with no load, from near-steady state
+whole circuit in regulation with no load, from just below the regulated output
+* one event and the quiet time after it give the cycle, which is longer than the run
 .include $ROOT/spice/pump.spice
 .include $ROOT/spice/ullboost.spice
 .param iload=0 vsupply={vdd}
 .include $ROOT/benches/ullboost_tb.spice
 vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
-.ic v(vout)=6.05 v(xdut.vmid)=4.4 v(xdut.vpump)=2.4
+.ic v(vout)=5.99 v(xdut.vmid)=4.4
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from measure import (MeasureError, cycle_starts, efficiency_pct, event_launches, largest_step, mean,
-                     read_table, ripple, whole_cycles)
+                     quiescent_current, read_table, ripple, whole_cycles)
 
 CLOCK_PERIOD = 100e-9
 COLUMNS = ["out", "idd", "idd_rail", "idd_gen", "idd_cmp", "idd_ls", "plate_a", "plate_b"]
@@ -31,6 +31,23 @@ def figures(table, vdd, iload, cload, begin, end):
     return result
 
 
+def quiescent(table, begin, end, settle=0.3e-6):
+    """No load: one event after begin and the quiet time after it."""
+    time = table["time"]
+    launches = event_launches(time, table["plate_a"], table["plate_b"], 1.0)
+    launches = launches[(launches >= begin) & (launches <= end)]
+    if len(launches) == 0:
+        raise MeasureError("no event after the settling time")
+    last = launches[-1]
+    following = launches[launches > launches[0] + settle]
+    if len(following) and following[0] < end:
+        last = launches[0]
+        end = following[0]
+    current, step, droop = quiescent_current(time, table["out"], table["idd"], last, settle, end)
+    return {"idd_ua": 1e6 * current, "step_mv": 1e3 * step, "droop_mv_per_us": 1e-3 * droop,
+            "cycle_us": 1e6 * step / droop}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--table", default="regulation.dat")
@@ -43,7 +60,10 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         table = read_table(folder / args.table, COLUMNS)
-        result = figures(table, vdd, args.iload, args.cload, args.begin, args.end)
+        if args.iload > 0:
+            result = figures(table, vdd, args.iload, args.cload, args.begin, args.end)
+        else:
+            result = quiescent(table, args.begin, args.end)
     except MeasureError as error:
         print(f"regulation measurement failed: {error}", file=sys.stderr)
         return 1

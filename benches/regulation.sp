@@ -7,7 +7,8 @@ vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
 
 * near-steady start, so the comparator reports high at its first decision
-.ic v(vout)=6.05 v(xdut.vmid)=4.4 v(xdut.vpump)=2.4
+* vpump is left to the rail, which would otherwise start from a gate held far from its level
+.ic v(vout)=6.05 v(xdut.vmid)=4.4
 
 .control
 set num_threads=1

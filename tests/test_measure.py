@@ -144,3 +144,37 @@ def test_read_table_refuses_bad_input(tmp_path, text, needed):
 def test_read_table_refuses_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "none.dat", ["out"])
+
+
+def no_load_cycle(idle=30e-6, charge=9e-12, step=0.060, droop=12e3):
+    """One event at 1 us on a drooping output, then 4 us of quiet."""
+    time = np.linspace(0, 5e-6, 50001)
+    vout = 6.0 - droop * time + step * np.clip((time - 1e-6) / 20e-9, 0, 1)
+    idd = np.full_like(time, idle)
+    idd[(time >= 1e-6) & (time < 1.02e-6)] += charge / 20e-9
+    expected = idle + charge * droop / step
+    return time, vout, idd, expected
+
+
+@pytest.mark.parametrize("charge, step", [(9e-12, 0.060), (18e-12, 0.060), (9e-12, 0.120)])
+def test_quiescent_current_of_a_rebuilt_cycle(charge, step):
+    from measure import quiescent_current
+    time, vout, idd, expected = no_load_cycle(charge=charge, step=step)
+    current, found_step, found_droop = quiescent_current(time, vout, idd, 1e-6, 0.3e-6, 5e-6)
+    assert current == pytest.approx(expected, rel=1e-3)
+    assert found_step == pytest.approx(step, rel=1e-3)
+    assert found_droop == pytest.approx(12e3, rel=1e-3)
+
+
+def test_quiescent_current_refuses_a_rising_output():
+    from measure import quiescent_current
+    time, vout, idd, _ = no_load_cycle()
+    with pytest.raises(MeasureError):
+        quiescent_current(time, 12.0 - vout, idd, 1e-6, 0.3e-6, 5e-6)
+
+
+def test_quiescent_current_needs_quiet_time():
+    from measure import quiescent_current
+    time, vout, idd, _ = no_load_cycle()
+    with pytest.raises(MeasureError):
+        quiescent_current(time, vout, idd, 1e-6, 0.3e-6, 1.5e-6)

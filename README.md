@@ -16,7 +16,7 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-RESULTS_TABLE
+The table below is the specification table of the sign-off run that CI makes, from the schematic with estimated wire loads. No figure comes from an extracted layout yet, because the doubler stages and drivers are not drawn.
 
 ## Operation
 
