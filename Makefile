@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl saves test clean regulate doubler-check
+.PHONY: all netlists schematics rtl saves setup test clean regulate doubler-check reenable
 
 all: netlists rtl saves
 
@@ -38,7 +38,10 @@ logic:
 flow:
 	sh flow/run.sh
 
-test:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 clean:
@@ -53,8 +56,13 @@ build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spic
 	$(PYTHON) benches/netlist.py $< > $@
 
 # the whole circuit at tt, then the design review's doubler checks at every corner
-regulate: all
+regulate: setup all
 	signoff sim signoff/ullboost.toml regulation --corner tt --samples 0
 
 doubler-check: all
 	for corner in tt slow_cold fast_hot; do signoff sim signoff/ullboost.toml doubler --corner $$corner; done
+
+# a re-enable after 30 us off at 3.6 V, too long for CI, judged against the stress row's 3.8 V
+reenable: all
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/ullboost.toml reenable --corner $$corner --out build/signoff/reenable_$$corner; done

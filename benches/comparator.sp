@@ -31,7 +31,7 @@ rtapb2 trim_high tapb2 200
 rtapb3 0 tapb3 200
 
 * clock, falling edges at 50, 150 and 250 ns
-vclock clock_drive 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
+vclock clock_drive 0 pulse({vdd} 0 50n 1n 1n 49n 100n)
 rclock clock_drive clk_hv 200
 
 xdut vfb vref clk_hv nbias cmp vdd_comparator 0 comparator
@@ -116,7 +116,7 @@ let lower = trip - overdrive
 let swing = 2 * overdrive
 alter vvout dc = lower
 alter @vstep[pulse] = [ 0 $&swing 60n 1n 1n 299n 1u ]
-alter @vclock[pulse] = [ $&supply 0 50n 0.5n 0.5n 49.5n 300n ]
+alter @vclock[pulse] = [ $&supply 0 50n 1n 1n 49n 300n ]
 tran 0.5n 700n
 meas tran clock_second when v(clk_hv)=$&half fall=2
 meas tran clock_third when v(clk_hv)=$&half fall=3

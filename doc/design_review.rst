@@ -25,8 +25,9 @@ Findings of the first review
      - serious
      - The drivers and stage 1 run from vpump, which the rail cell regulates to vref + vfb. vpump starts
        near 1.2 V and reaches 2.4 V in regulation. The rail bench prints both levels.
-     - Stress bench at every corner, one figure for each phase of operation. Rail bench, row
-       rail_stability. Results in the tables of the README.
+     - Stress bench at 3.6 V at every corner, one figure for the first events, each soft-start step and
+       regulation. Rail bench, row rail_stability (60.6 to 67.3 deg over the corners, vpump 1.19 V at
+       vfb = 0 and 2.40 V at 1.2 V).
    * - R2
      - An input-switch gate reset to the fly capacitor's top plate copies the stage drop, and the boost
        step then puts 5.6 V between gate and source.
@@ -51,7 +52,9 @@ Findings of the first review
        one ordered event. Every phase then sits at a rail. A diode-connected PMOS (MD) from each stage's
        input to its output keeps each output within a threshold of its input, so vmid follows vout down
        while the pump is off. There are no precharge switches to hold at a level (see S1 and S2).
-     - phase_gen bench (rest_ok from a transient), stress bench spans off and reenable after 30 us off.
+     - phase_gen bench (rest_ok 1 from a transient at tt). The re-enable bench (``make reenable``: 10 uA,
+       30 us off, 3.6 V) prints the largest pair before, during and after the time off. It is too long
+       for CI and has not been run to its end yet, so the case is open in signoff/pending.
    * - R5
      - With 0.5 pF on vmid, stage 1 runs ahead of stage 2 within an event and vmid reaches 6.9 V.
      - serious
@@ -79,8 +82,10 @@ Findings of the first review
    * - R9
      - The whole-circuit runs add up to 21 minutes on 8 cores before the other checks.
      - moderate
-     - Regulation and Dickson runs start near steady state and last 5 to 6 us.
-     - CI prints each bench's time.
+     - Regulation and Dickson runs start near steady state and last 5 us. The re-enable case is a make
+       target outside CI.
+     - CI prints each bench's time. A whole-circuit run costs about 200 s of one thread per simulated
+       microsecond, not the planned 30 s, so CI takes well over 30 minutes (doc/notes/sim-speed.md).
    * - R10
      - A window of 5 us that is not a whole number of regulation cycles moves efficiency by 0.8 pp.
      - moderate
@@ -104,9 +109,9 @@ Cases of the second reading
      - Disabling connects vout and vmid to a rail that cannot sink current.
      - held for the plan, fixed
      - The design has no switch from vout or vmid to vpump. A disable leaves the doublers in the rest
-       state of phase_gen, and vout discharges through its load and the divider. Covered by the stress
-       bench spans off and reenable, with 10 uA. The cases without load and with a short off time are
-       open in signoff/pending.
+       state of phase_gen, and vout discharges through its load and the divider. The re-enable bench
+       (``make reenable``, 10 uA, 30 us off) covers it but has not been run to its end. It and the
+       cases without load and with a short off time are open in signoff/pending.
    * - S2
      - en_hv, at vdd swing, can neither hold the stage 2 precharge switch off nor turn it on safely.
      - held for the plan, fixed

@@ -16,13 +16,32 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-The table below is the specification table of the sign-off run that CI makes, from the schematic with estimated wire loads. No figure comes from an extracted layout yet, because the doubler stages and drivers are not drawn.
+Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" is the `signoff run` of the clean clone that closed this version, "sim" a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. The rows that the sign-off run had not finished when this table was written (start-up, stress, quiescent current, re-enable and the Dickson comparison) are left to the run's own table in build/signoff/ullboost/spec/table.md.
+
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.004 V | 6.002 V | 6.004 V | sign-off, regulation |
+| ripple peak to peak at 10 uA | 150 mV | 55.9 mV | 49.7 mV | 58.6 mV | sign-off, regulation |
+| efficiency at 10 uA | 20% (30% stretch) | 26.0% | 33.7% | 18.9%, unmet | sign-off, regulation |
+| supply current at 10 uA | | 72.7 uA | 63.7 uA | 92.9 uA | sign-off, regulation |
+| largest event step | | 54.4 mV | 48.2 mV | 57.0 mV | sign-off, regulation |
+| mean output under mismatch, 5 samples | 5.88 to 6.12 V | 2 of 5 samples lose regulation, unmet | | | sign-off, regulation |
+| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.88 mV | 1.27 mV | helper config, comparator |
+| rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
+| vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
+| largest pair of a doubler device | 3.8 V | 2.40 V | 2.47 V | 2.33 V | sim, doubler |
+| reverse charge of an output switch | 5% of an event | 3.33% | 3.82% | 1.95% | sim, doubler |
+| controller bench failures | 0 | 0 | | | sim, logic |
+| controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | sim, flow |
+| controller routing and DRC violations | 0 | 0 | | | sim, flow |
+
+The efficiency at fast_hot misses its row because the phase generator's delay cells draw crowbar current (31 uA at fast_hot), and two of the five mismatch samples at tt lose regulation. Both are open in signoff/pending, with the notes in doc/notes. The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 
 The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, 16 clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
 
-An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 10 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 22 ns at tt.
+An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 10 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 24 ns at tt.
 
 The rail cell regulates vpump to vref + vfb. It is 1.2 V while the output is low and 2.4 V in regulation, so the first events of a start-up move little charge and stress nothing. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump.
 
@@ -69,7 +88,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items. The doubler checks of the design review run with `make doubler-check`.
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items. The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
 
 ## Open items
 

@@ -11,5 +11,6 @@ Larger truncation tolerances (xtrtol=7, or chgtol=1e-13) halved the run time but
 "timestep too small" at random points, so they are not used. The configuration uses reltol=3e-4, and the
 whole-circuit benches cap the step at 4 ns, not 1 ns, between edges. The stress bench was split so that
 the re-enable case starts near steady state, and during its 30 us off the bench stops the clock, as a
-system that gates the clock of a disabled pump would. The whole run of CI is still well over the plan's
-30 minutes.
+system that gates the clock of a disabled pump would. That case is still too long for CI and is a make
+target (make reenable). The whole run of CI is still well over the plan's 30 minutes, about an hour and
+a half on 8 cores, set by the 18 regulation runs and the start-up and stress runs of 11 us each.
