@@ -6,9 +6,11 @@ vcore vdd_core 0 {vdd_core}
 * the comparator has its own supply source so that its current can be read
 vcomparator vdd_comparator 0 {vdd}
 
-* bias, the unit diode fed with 1 ua
+* bias, the unit diode fed with 1 ua and the 50 ff that the bias cell puts on nbias
+* without the capacitor about one run in 30 stops with a time step too small at nbias under reltol=3e-4 rshunt=1e12
 ibias vdd nbias dc 1u
 xbias nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+cbias nbias 0 50f
 
 * reference through its source impedance
 vreference reference_drive 0 dc 1.2

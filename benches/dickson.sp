@@ -38,9 +38,9 @@ iload_d vout_d 0 10u
 .control
 set num_threads=1
 save v(vout) v(vout_d)
-tran 1n 5u
-meas tran vout_pump avg v(vout) from=3u to=5u
-meas tran vout_dickson avg v(vout_d) from=3u to=5u
+tran 1n 4u 0 4n
+meas tran vout_pump avg v(vout) from=2u to=4u
+meas tran vout_dickson avg v(vout_d) from=2u to=4u
 let vout_gain_v = vout_pump - vout_dickson
 print vout_pump vout_dickson vout_gain_v
 .endc

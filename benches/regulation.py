@@ -54,7 +54,7 @@ def main(argv=None):
     parser.add_argument("--iload", type=float, required=True)
     parser.add_argument("--cload", type=float, default=100e-12)
     parser.add_argument("--begin", type=float, default=1.0e-6)
-    parser.add_argument("--end", type=float, default=5.0e-6)
+    parser.add_argument("--end", type=float, default=4.0e-6)
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])

@@ -6,14 +6,14 @@ whole circuit in regulation at 10 uA, from near-steady state
 vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
 
-* near-steady start, so the comparator reports high at its first decision
+* start just below the regulated output, so the first soft-start events bring it into regulation
 * vpump is left to the rail, which would otherwise start from a gate held far from its level
-.ic v(vout)=6.05 v(xdut.vmid)=4.4
+.ic v(vout)=5.95 v(xdut.vmid)=4.4
 
 .control
 set num_threads=1
 save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(ready)
-tran 1n 5u 0 4n
+tran 1n 4u 0 4n
 let idd = -i(vdd_src)
 let idd_rail = i(vm_rail)
 let idd_gen = i(vm_gen)

@@ -82,10 +82,11 @@ Findings of the first review
    * - R9
      - The whole-circuit runs add up to 21 minutes on 8 cores before the other checks.
      - moderate
-     - Regulation and Dickson runs start near steady state and last 5 us. The re-enable case is a make
-       target outside CI.
+     - Regulation and Dickson runs start near steady state and last 4 us, the regulation window 3 us
+       of whole cycles. The re-enable case is a make target outside CI.
      - CI prints each bench's time. A whole-circuit run costs about 200 s of one thread per simulated
        microsecond, not the planned 30 s, so CI takes well over 30 minutes (doc/notes/sim-speed.md).
+       The window is shorter than the planned 4 to 5 us for the same reason.
    * - R10
      - A window of 5 us that is not a whole number of regulation cycles moves efficiency by 0.8 pp.
      - moderate

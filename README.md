@@ -25,7 +25,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | efficiency at 10 uA | 20% (30% stretch) | 26.0% | 33.7% | 18.9%, unmet | sign-off, regulation |
 | supply current at 10 uA | | 72.7 uA | 63.7 uA | 92.9 uA | sign-off, regulation |
 | largest event step | | 54.4 mV | 48.2 mV | 57.0 mV | sign-off, regulation |
-| mean output under mismatch, 5 samples | 5.88 to 6.12 V | 2 of 5 samples lose regulation, unmet | | | sign-off, regulation |
+| mean output under mismatch, 5 samples | 5.88 to 6.12 V | 4 of 5 samples lose regulation, unmet | | | sign-off, regulation |
 | comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.88 mV | 1.27 mV | helper config, comparator |
 | rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
 | vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
@@ -35,7 +35,11 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | sim, flow |
 | controller routing and DRC violations | 0 | 0 | | | sim, flow |
 
-The efficiency at fast_hot misses its row because the phase generator's delay cells draw crowbar current (31 uA at fast_hot), and two of the five mismatch samples at tt lose regulation. Both are open in signoff/pending, with the notes in doc/notes. The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+![Output and bottom plates in regulation at tt](doc/plots/regulation_tt.png)
+
+The output and the two bottom plates of the regulation bench at tt (sign-off run, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.05 V with one soft-start event before the first decision. From 2 us on each event raises the output by about 50 mV and the 10 uA load draws it down between events.
+
+The efficiency at fast_hot misses its row because the phase generator's delay cells draw crowbar current (31 uA at fast_hot), and four of the five mismatch samples at tt lose regulation. Both are open in signoff/pending, with the notes in doc/notes. The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 

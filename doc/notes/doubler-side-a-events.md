@@ -1,8 +1,9 @@
 # Events that lower the output
 
-In two of the five mismatch samples of the regulation bench at tt, each event that raises side a lowers
-vout by 0.13 to 0.28 V, while each event that raises side b adds 0.11 V as it should, so the output falls
-whatever the controller grants. The nominal runs at tt, slow_cold and fast_hot regulate, with events of
+In four of the five mismatch samples of the regulation bench at tt the output falls whatever the
+controller grants. In samples 2 and 4 each event that raises side a lowers vout by 0.19 to 0.28 V, while
+each event that raises side b adds 0.11 to 0.12 V. In samples 1 and 3 both kinds of event move vout by
+-0.06 to +0.02 V. The nominal runs at tt, slow_cold and fast_hot regulate, with events of
 54 to 57 mV in both directions. The same asymmetry, in the other direction, appeared once at slow_cold
 while the rail sat 0.5 V high after a badly forced start.
 
