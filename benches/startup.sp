@@ -9,7 +9,7 @@ ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd_core})
 .control
 set num_threads=1
 save v(vout) v(ready) v(xdut.vmid) v(xdut.vpump)
-tran 1n 11u 0 4n
+tran 1n 13u 0 4n
 let out = v(vout)
 let ready_level = v(ready)
 set wr_singlescale

@@ -10,7 +10,7 @@ ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd_core})
 .control
 set num_threads=1
 save v(ready) v(xdut.en_sync)
-tran 1n 11u 0 4n
+tran 1n 13u 0 4n
 write stress.raw
 .endc
 .end

@@ -16,7 +16,7 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" is the `signoff run` of the clean clone that closed this version, "sim" a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. The rows that the sign-off run had not finished when this table was written (start-up, stress, quiescent current, re-enable and the Dickson comparison) are left to the run's own table in build/signoff/ullboost/spec/table.md.
+Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" marks the first `signoff run` of a clean clone, made with a regulation bench of 5 us and stopped after its regulation runs, before the bench was cut to 4 us. "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Start-up, stress, quiescent current, re-enable and the Dickson comparison had not been read when this table was written, and their figures are in the table that each sign-off run writes (build/signoff/ullboost/spec/table.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|

@@ -15,5 +15,6 @@ the re-enable case starts near steady state, and during its 30 us off the bench 
 system that gates the clock of a disabled pump would. That case is still too long for CI and is a make
 target (make reenable). The first whole run of CI on a clean clone had spent 53 minutes on
 the 18 regulation runs alone when it was stopped, so the regulation bench was cut from 5 to 4 us, with a
-window of 3 us of whole cycles against the planned 4 to 5 us. CI is still
-well over the plan's 30 minutes, an estimated 80 to 100 minutes on 8 cores.
+window of 3 us of whole cycles against the planned 4 to 5 us. The start-up and stress benches run 13 us,
+so that a slow start still leaves a microsecond after settling. CI is still well over the plan's 30
+minutes, an estimated 85 to 100 minutes on 8 cores.
