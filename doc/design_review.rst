@@ -108,7 +108,7 @@ Cases of the second reading
      - Fix and coverage
    * - S1
      - Disabling connects vout and vmid to a rail that cannot sink current.
-     - held for the plan, fixed
+     - held for the plan, fixed in the design, run open
      - The design has no switch from vout or vmid to vpump. A disable leaves the doublers in the rest
        state of phase_gen, and vout discharges through its load and the divider. The re-enable bench
        (``make reenable``, 10 uA, 30 us off) covers it but has not been run to its end. It and the
