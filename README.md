@@ -16,7 +16,7 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" marks the first `signoff run` of a clean clone, made with a regulation bench of 5 us and stopped after its regulation runs, before the bench was cut to 4 us. "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Start-up, stress, quiescent current, re-enable and the Dickson comparison had not been read when this table was written, and their figures are in the table that each sign-off run writes (build/signoff/ullboost/spec/table.md).
+Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" marks the first `signoff run` of a clean clone, made with a regulation bench of 5 us and stopped after its regulation runs, before the bench was cut to 4 us. "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Start-up, stress, re-enable and the Dickson comparison had not been read when this table was written, and their figures are in the table that each sign-off run writes (build/signoff/ullboost/spec/table.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -26,6 +26,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | supply current at 10 uA | | 72.7 uA | 63.7 uA | 92.9 uA | sign-off, regulation |
 | largest event step | | 54.4 mV | 48.2 mV | 57.0 mV | sign-off, regulation |
 | mean output under mismatch, 5 samples | 5.88 to 6.12 V | 4 of 5 samples lose regulation, unmet | | | sign-off, regulation |
+| supply current with no load | 50 uA at tt | 29.2 uA | | | sim, quiescent (4 us bench) |
 | comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.88 mV | 1.27 mV | helper config, comparator |
 | rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
 | vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
