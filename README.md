@@ -27,7 +27,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | largest event step | | 54.4 mV | 48.2 mV | 57.0 mV | sign-off, regulation |
 | mean output under mismatch, 5 samples | 5.88 to 6.12 V | 4 of 5 samples lose regulation, unmet | | | sign-off, regulation |
 | supply current with no load | 50 uA at tt | 29.2 uA | | | sim, quiescent (4 us bench) |
-| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.88 mV | 1.27 mV | helper config, comparator |
+| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.90 mV | 1.28 mV | helper config, comparator |
 | rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
 | vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
 | largest pair of a doubler device | 3.8 V | 2.40 V | 2.47 V | 2.33 V | sim, doubler |
