@@ -29,6 +29,8 @@ for side, (other, plate, boost, strobe) in sides.items():
     cell.mim(f"CR{side}", reset, strobe, w=5, l=5, why="38 fF strobe, ten times the reset gate")
     cell.pmos(f"MFR{side}", d=reset, g="vin", s=top, b=well_in, w=1, l=0.45,
               why="follower keeps the reset switch off while the top is high")
+    cell.pmos(f"MTC{side}", d=top, g=top, s="vin", b=well_in, w=1, l=0.45,
+              why="clamps the top a threshold below the input, so a top left low refills and its reset node recovers")
 
     cell.wire(f"CWT{side}", top, "vss", "60f", why="estimated top plate wiring")
     cell.wire(f"CWB{side}", plate, "vss", "250f", why="estimated bottom plate to substrate, 4% of the fly capacitor")

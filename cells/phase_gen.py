@@ -17,8 +17,7 @@ def gate(name, kind, inputs, target, why):
 
 
 # launch clock
-delay("XD1", "clk_hv", "clk_half", "launch delay, first half")
-delay("XD2", "clk_half", "clk_d", "launch delay, second half")
+delay("XD1", "clk_hv", "clk_d", "launch delay, 4 ns for the grants to settle through the controller and level shifters")
 gate("XI1", "pg_inv", ["clk_d"], "clk_d_b", "falling edge flop clock")
 
 # rising edge flop, holds the other flop's value while disabled
@@ -38,7 +37,7 @@ cell.inst("XF2", "pg_dff", {"d": "fall_next", "clk": "clk_d_b", "q": "fall_q", *
 # side bit and its delayed copies
 gate("XX3", "pg_xor2", ["rise_q", "fall_q"], "s0", "side bit, toggles once per event")
 for index in range(1, 6):
-    delay(f"XD{index + 2}", f"s{index - 1}", f"s{index}", f"side bit delayed {index} times")
+    delay(f"XD{index + 1}", f"s{index - 1}", f"s{index}", f"side bit delayed {index} times")
 
 # boosted gates
 gate("XR1", "pg_nor2", ["s0", "s5"], "gate_a_b", "side a gate off first, on last")

@@ -21,7 +21,7 @@ phase_gen turns each granted clock edge into one pumping event, a fixed sequence
 
 ## Launch
 
-Two delay cells delay clk_hv by about 8 to 11 ns into clk_d, so grants that the controller registers on a rising edge are set up before the flops sample them. A side bit s is the exclusive OR of two flops, one clocked on the rising and one on the falling edge of clk_d. While en_hv is high each flop toggles when its grant is high, so each granted edge toggles s once. While en_hv is low the falling-edge flop holds and the rising-edge flop copies it, so s returns to 0 at the next rising edge at most, and every phase then rests at a rail. An event that has started always completes, because the delay chain runs from s alone.
+One delay cell delays clk_hv by about 4 ns into clk_d, so grants that the controller registers on a rising edge are set up before the flops sample them. A side bit s is the exclusive OR of two flops, one clocked on the rising and one on the falling edge of clk_d. While en_hv is high each flop toggles when its grant is high, so each granted edge toggles s once. While en_hv is low the falling-edge flop holds and the rising-edge flop copies it, so s returns to 0 at the next rising edge at most, and every phase then rests at a rail. An event that has started always completes, because the delay chain runs from s alone.
 
 ## Phases
 
@@ -40,10 +40,10 @@ When s rises, p3 rises first, p1 rises one delay later and p2 falls one delay af
 
 ## Delay cell
 
-delay_cell has two current-starved ramps in series. The first delays the falling input edge and the second the rising one. Each discharges a node that carries 2.2 fF of cap_cmim through a switch and two 1 uA bias units (w=1u l=4u, source at vss), and a plain inverter reads it at mid-rail. The two readers are equal, so the two delays stay equal. There is no regenerative node, which the simulator needs (see phase_gen-delay-regeneration). The readers conduct while their ramp crosses mid-rail, so the cell draws current on each edge but none between edges apart from leakage.
+delay_cell has two current-starved ramps in series. The first delays the falling input edge and the second the rising one. Each discharges a node that carries 2.2 fF of cap_cmim through a switch and one 1 uA bias unit (w=1u l=4u, source at vss), and a PMOS reads it a threshold below vdd; the reader's NMOS takes the signal that starts the ramp, so no current crosses the reader (see efficiency-fast-hot). There is no regenerative node, which the simulator needs (see phase_gen-delay-regeneration).
 
 ## Results
 
-Schematic, benches/phase_gen.sp with benches/phase_gen_measure.py, each phase loaded by a driver input inverter on 2.4 V and 10 fF, with estimated wire loads in every cell. The run starts from zero (uic) with en_hv low for 1 us. The tables of the sign-off run give the figures at every corner. At tt the delay is 4.63 ns, the launch delay 10.6 to 11.2 ns and an event 23.7 ns. The gate gap is 22.3 ns, the plate overlap 4.37 ns and the strobe 4.62 ns. All eight events come out, the phases rest at their rails, and the idle current is 12.4 uA.
+Schematic, benches/phase_gen.sp with benches/phase_gen_measure.py, each phase loaded by a driver input inverter on 2.4 V and 10 fF, with estimated wire loads in every cell. The run starts from zero (uic) with en_hv low for 1 us. Run with signoff sim at each corner after the reader change: at tt the delay is 4.24 ns, the launch delay 5.5 to 6.3 ns and an event 22.3 ns; the gate gap is 18.2 ns, the plate overlap 3.58 ns and the strobe 3.74 ns. All eight events come out, the phases rest at their rails, and the idle current is 3.8 uA (5.0 uA at fast_hot, 2.9 uA at slow_cold). Before the change the idle current at tt was 12.4 uA.
 
-The bench grants eight events, including the one back to rest after en_hv falls inside an event. idd_ua is the mean supply current over five clocks with en_hv low, so it holds the switching of the two launch delay cells and the flop clocks.
+The bench grants eight events, including the one back to rest after en_hv falls inside an event. idd_ua is the mean supply current over five clocks with en_hv low, so it holds the switching of the launch delay cell and the flop clocks.
