@@ -3,12 +3,14 @@ whole circuit in regulation at 10 uA, from near-steady state
 .include $ROOT/spice/ullboost.spice
 .param iload=10u vsupply={vdd}
 .include $ROOT/benches/ullboost_tb.spice
-vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
+* the clock starts high, so the comparator decides at 50 ns before the controller's first edge at 100 ns
+vclk clk_s 0 pulse({vdd_core} 0 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
 
-* start just below the regulated output, so the first soft-start events bring it into regulation
+* start at the regulated output with vmid near its level in regulation; the window of whole cycles
+* begins at the first launch after an idle clock from 0.5 us on
 * vpump is left to the rail, which would otherwise start from a gate held far from its level
-.ic v(vout)=5.95 v(xdut.vmid)=4.4
+.ic v(vout)=6.0 v(xdut.vmid)=4.3
 
 .control
 set num_threads=1

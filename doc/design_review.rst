@@ -36,14 +36,15 @@ Findings of the first review
        holds the off level. The boost step starts from vin, so gate to source is one vpump swing.
      - Doubler bench (``make doubler-check``), largest pair of every device. Largest pair of a doubler
        device 2.40 V at tt, 2.47 V at slow_cold, 2.33 V at fast_hot (schematic, 3 us at 10 MHz near
-       regulation). The largest pair of the bench, 3.62 V at fast_hot, is a driver input at vdd.
+       regulation, run after the top-plate clamp of doc/notes/doubler-top-left-low.md). The largest
+       pair of the bench, 3.61 V at fast_hot, is a driver input at vdd.
    * - R3
      - If the falling bottom plate leads, the output switch of the low capacitor conducts backwards.
      - serious
      - phase_gen raises the rising plate one delay before it lowers the other, and the plate driver's
        NMOS is a sixth of its PMOS, so the falling edge is the slower one.
      - Doubler bench, reverse charge of each output switch as a share of the event charge (limit 5%).
-       Largest 3.33% at tt, 3.82% at slow_cold, 1.95% at fast_hot, all in stage 2 (schematic).
+       Largest 3.30% at tt, 3.78% at slow_cold, 1.93% at fast_hot, all in stage 2 (schematic).
    * - R4
      - With no defined disabled state the first swap after enable could put 7.2 V on an output switch,
        and after a long disable vout falls while vmid holds 4.8 V.

@@ -31,7 +31,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
 | vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
 | largest pair of a doubler device | 3.8 V | 2.40 V | 2.47 V | 2.33 V | sim, doubler |
-| reverse charge of an output switch | 5% of an event | 3.33% | 3.82% | 1.95% | sim, doubler |
+| reverse charge of an output switch | 5% of an event | 3.30% | 3.78% | 1.93% | sim, doubler |
 | controller bench failures | 0 | 0 | | | sim, logic |
 | controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | sim, flow |
 | controller routing and DRC violations | 0 | 0 | | | sim, flow |
@@ -46,7 +46,7 @@ The efficiency at fast_hot misses its row because the phase generator's delay ce
 
 The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, 16 clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
 
-An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 10 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 24 ns at tt.
+An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 5 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 22 ns at tt.
 
 The rail cell regulates vpump to vref + vfb. It is 1.2 V while the output is low and 2.4 V in regulation, so the first events of a start-up move little charge and stress nothing. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump.
 
