@@ -26,7 +26,8 @@ Findings of the first review
      - The drivers and stage 1 run from vpump, which the rail cell regulates to vref + vfb. vpump starts
        near 1.2 V and reaches 2.4 V in regulation. The rail bench prints both levels.
      - Stress bench at 3.6 V at every corner, one figure for the first events, each soft-start step and
-       regulation. Rail bench, row rail_stability (60.6 to 67.3 deg over the corners, vpump 1.19 V at
+       regulation. No figure yet: the output does not reach regulation within the bench, and at fast_hot
+       the comparator's latch input sees 4.27 V from gate to bulk (signoff/pending). Rail bench, row rail_stability (60.6 to 67.3 deg over the corners, vpump 1.19 V at
        vfb = 0 and 2.40 V at 1.2 V).
    * - R2
      - An input-switch gate reset to the fly capacitor's top plate copies the stage drop, and the boost
@@ -83,11 +84,13 @@ Findings of the first review
    * - R9
      - The whole-circuit runs add up to 21 minutes on 8 cores before the other checks.
      - moderate
-     - Regulation and Dickson runs start near steady state and last 4 us, the regulation window 3 us
-       of whole cycles. The re-enable case is a make target outside CI.
-     - CI prints each bench's time. A whole-circuit run costs about 200 s of one thread per simulated
-       microsecond, not the planned 30 s, so CI takes well over 30 minutes (doc/notes/sim-speed.md).
-       The window is shorter than the planned 4 to 5 us for the same reason.
+     - Regulation and Dickson runs start near steady state and last 4 us; the regulation window holds
+       about 2.5 us of whole cycles. The start-up and stress benches are cut to 6 us. The re-enable case
+       is a make target outside CI.
+     - CI prints each bench's time. A whole-circuit run costs about 300 s of one thread per simulated
+       microsecond with eight runs at a time, not the planned 30 s (doc/notes/sim-speed.md). The
+       clean-clone CI check with 13 us start-up and stress benches ran past 120 minutes, so the finding
+       holds and is not fixed; the window is shorter than the planned 4 to 5 us for the same reason.
    * - R10
      - A window of 5 us that is not a whole number of regulation cycles moves efficiency by 0.8 pp.
      - moderate

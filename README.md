@@ -16,31 +16,35 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "Sign-off" marks the first `signoff run` of a clean clone, made with a regulation bench of 5 us and stopped after its regulation runs, before the bench was cut to 4 us. "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Start-up, stress, re-enable and the Dickson comparison had not been read when this table was written, and their figures are in the table that each sign-off run writes (build/signoff/ullboost/spec/table.md).
+Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "CI check" marks the `.ci/run` of a clean clone of the present circuit, with the regulation bench of 4 us and start-up and stress benches of 13 us, which took 121 minutes and failed on the start-up and stress rows (the benches are now 6 us); "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Each sign-off run writes its own table (build/signoff/ullboost/spec/table.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.004 V | 6.002 V | 6.004 V | sign-off, regulation |
-| ripple peak to peak at 10 uA | 150 mV | 55.9 mV | 49.7 mV | 58.6 mV | sign-off, regulation |
-| efficiency at 10 uA | 20% (30% stretch) | 26.0% | 33.7% | 18.9%, unmet | sign-off, regulation |
-| supply current at 10 uA | | 72.7 uA | 63.7 uA | 92.9 uA | sign-off, regulation |
-| largest event step | | 54.4 mV | 48.2 mV | 57.0 mV | sign-off, regulation |
-| mean output under mismatch, 5 samples | 5.88 to 6.12 V | 4 of 5 samples lose regulation, unmet | | | sign-off, regulation |
-| supply current with no load | 50 uA at tt | 29.2 uA | | | sim, quiescent (4 us bench) |
-| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.90 mV | 1.28 mV | helper config, comparator |
-| rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | sim, rail |
-| vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | sim, rail |
+| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.005 V | 6.002 V | 6.004 V | CI check, regulation |
+| ripple peak to peak at 10 uA | 150 mV | 49.0 mV | 47.7 mV | 51.3 mV | CI check, regulation |
+| efficiency at 10 uA | 20% (30% stretch) | 31.4% | 33.4% | 25.1% | CI check, regulation |
+| supply current at 10 uA | | 60.9 uA | 62.9 uA | 70.3 uA | CI check, regulation |
+| largest event step | | 47.5 mV | 45.8 mV | 49.7 mV | CI check, regulation |
+| mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 5.977 to 6.003 V | 5.966 to 6.004 V | 5.970 to 6.002 V | CI check, regulation |
+| efficiency under mismatch, 5 samples a corner | 20% | 22.9 to 25.7% | 23.6 to 34.1% | 15.3 to 21.2%, unmet | CI check, regulation |
+| start-up, enable to within 2% | 15 us | not reached in 13 us, unmet | not reached in 13 us, unmet | not reached in 13 us (4.85 V at 13 us), unmet | CI check, start-up |
+| largest terminal pair at 3.6 V | 3.8 V | no hand-over in 13 us | no hand-over in 13 us | no hand-over in 13 us; 4.27 V over the run, unmet | CI check, stress |
+| supply current with no load | 50 uA at tt | 22.3 uA | | | CI check, quiescent |
+| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.90 mV | 1.28 mV | CI check, comparator |
+| rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | CI check, rail |
+| vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | CI check, rail |
+| unregulated output over a Dickson pump | 1.5 V stretch | | 1.43 V | | CI check, dickson |
 | largest pair of a doubler device | 3.8 V | 2.40 V | 2.47 V | 2.33 V | sim, doubler |
 | reverse charge of an output switch | 5% of an event | 3.30% | 3.78% | 1.93% | sim, doubler |
-| controller bench failures | 0 | 0 | | | sim, logic |
-| controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | sim, flow |
-| controller routing and DRC violations | 0 | 0 | | | sim, flow |
+| controller bench failures | 0 | 0 | | | CI check, logic |
+| controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | CI check, flow |
+| controller routing and DRC violations | 0 | 0 | | | CI check, flow |
 
 ![Output and bottom plates in regulation at tt](doc/plots/regulation_tt.png)
 
-The output and the two bottom plates of the regulation bench at tt (sign-off run, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.05 V with one soft-start event before the first decision. From 2 us on each event raises the output by about 50 mV and the 10 uA load draws it down between events.
+The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V; the first decision reports low, so one event at 0.11 us lifts the output to 6.10 V, and from 1.5 us on each event raises it by 15 to 40 mV while the 10 uA load draws it down between events.
 
-The efficiency at fast_hot misses its row because the phase generator's delay cells draw crowbar current (31 uA at fast_hot), and four of the five mismatch samples at tt lose regulation. Both are open in signoff/pending, with the notes in doc/notes. The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+Three figures are open in signoff/pending. The output does not reach regulation within the 13 us of the start-up bench at any corner, because the rail holds vpump near vref + vfb, about 1.1 to 1.9 V, while the output is low; so the start-up and stress rows have no figure, and the CI benches are cut to 6 us. Over the start-up at fast_hot the comparator's latch input sees 4.27 V from gate to bulk. In some mismatch samples the first event draws on vmid and the pump spends the window recovering, which lowers their efficiency to 15.3% at fast_hot (doc/notes/regulation-bench-start.md). The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 
@@ -93,7 +97,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items. The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time. With eight runs at a time a whole-circuit run costs about 300 s a simulated microsecond, so CI takes well over its aim of 30 minutes (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
 
 ## Open items
 

@@ -1,20 +1,26 @@
 # Run time of the whole-circuit benches
 
-The first regulation run at tt took 34 minutes of one thread for 6 us, against a plan of 30 s per
-simulated microsecond. ngspice took about 10,000 points a microsecond, most of them in the 10 ns after
-each clock edge, where phase_gen's launch delay chain, its flops, the clock level shifter and the
-comparator switch. Every point costs about five Newton iterations over some 550 transistors of the kit's
-PSP model, and the model evaluation is 80% of the time. Removing blocks one at a time showed that the
-clocked blocks, phase_gen first, set the point count, and the pump itself costs little.
+The plan budgets 30 s of one thread per simulated microsecond for a whole-circuit transient. The circuit
+costs about 240 s alone and about 300 s with eight runs at once on this machine's eight cores (a 0.6 us
+profile run at tt, and the regulation runs of the clean-clone CI check of the present circuit, which took
+20 minutes each for 4 us). The circuit has about 520 transistors of the kit's PSP model and 4,008 circuit
+equations; ngspice takes about 7,000 points a microsecond, most in the 10 ns after each clock edge, and
+the model evaluation is 80% of the time.
 
-Larger truncation tolerances (xtrtol=7, or chgtol=1e-13) halved the run time but stopped runs with
-"timestep too small" at random points, so they are not used. The configuration uses reltol=3e-4, and the
-whole-circuit benches cap the step at 4 ns, not 1 ns, between edges. A cap of 8 ns stopped
-the quiescent bench with "timestep too small" in a delay cell, so it was not kept. The stress bench was split so that
-the re-enable case starts near steady state, and during its 30 us off the bench stops the clock, as a
-system that gates the clock of a disabled pump would. That case is still too long for CI and is a make
-target (make reenable). The first whole run of CI on a clean clone had spent 53 minutes on
-the 18 regulation runs alone when it was stopped, so the regulation bench was cut from 5 to 4 us, with a
-window of 3 us of whole cycles against the planned 4 to 5 us. The start-up and stress benches run 13 us,
-so that a slow start still leaves a microsecond after settling. CI is still well over the plan's 30
-minutes, an estimated 85 to 100 minutes on 8 cores.
+What was tried:
+- Larger truncation tolerances. XSPICE devices make ngspice cut trtol from 7 to 1. Restoring it with
+  `set xtrtol=7` made a 1 us run at tt 1.5 times faster, but runs at fast_hot and slow_cold stopped with
+  "timestep too small" at the first events, and so did `set xtrtol=3` at fast_hot; 1 pF on vref and on
+  the bias line did not help. xtrtol=7 with chgtol=1e-13 had failed the same way on the earlier circuit.
+  None of these is used.
+- reltol 1e-3 stopped the same way; the configuration runs at reltol=3e-4.
+- A step cap of 8 ns stopped the quiescent bench; the whole-circuit benches cap the step at 4 ns.
+- Fewer devices on every clock edge: the launch delay of phase_gen is one delay cell, not two.
+
+The benches are cut to what CI's 120 minutes allow with eight runs at a time: the regulation bench runs
+4 us with about 2.5 us of whole regulation cycles, against the plan's 4 to 5 us; the start-up and stress
+benches run 6 us, since with 13 us each run took about 80 minutes among seven others and the CI check of
+that length did not end within 120 minutes, while the output does not reach regulation within 12 us yet
+(signoff/pending); the re-enable case after 30 us off is a make target (make reenable). The total of the runs, not the
+longest one, sets CI's time: the 18 regulation runs and the six start-up and stress runs are about 85% of
+it. CI prints each bench's time.
