@@ -28,7 +28,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 | mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 5.977 to 6.003 V | 5.966 to 6.004 V | 5.970 to 6.002 V | CI check, regulation |
 | efficiency under mismatch, 5 samples a corner | 20% | 22.9 to 25.7% | 23.6 to 34.1% | 15.3 to 21.2%, unmet | CI check, regulation |
 | start-up, enable to within 2% | 15 us | not reached in 13 us, unmet | not reached in 13 us, unmet | not reached in 13 us (4.85 V at 13 us), unmet | CI check, start-up |
-| largest terminal pair at 3.6 V | 3.8 V | no hand-over in 13 us | no hand-over in 13 us | no hand-over in 13 us; 4.27 V over the run, unmet | CI check, stress |
+| largest terminal pair at 3.6 V | 3.8 V | no hand-over in 13 us; 4.49 V over the run, unmet | no hand-over in 13 us; 4.42 V over the run, unmet | no hand-over in 13 us; 4.27 V over the run, unmet | CI check, stress; the pairs read from its raw files by a script of the session |
 | supply current with no load | 50 uA at tt | 22.3 uA | | | CI check, quiescent |
 | comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.90 mV | 1.28 mV | CI check, comparator |
 | rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | CI check, rail |
@@ -44,7 +44,7 @@ Every figure below comes from the schematic with estimated wire loads. None come
 
 The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V; the first decision reports low, so one event at 0.11 us lifts the output to 6.10 V, and from 1.5 us on each event raises it by 15 to 40 mV while the 10 uA load draws it down between events.
 
-Three figures are open in signoff/pending. The output does not reach regulation within the 13 us of the start-up bench at any corner, because the rail holds vpump near vref + vfb, about 1.1 to 1.9 V, while the output is low; so the start-up and stress rows have no figure, and the CI benches are cut to 6 us. Over the start-up at fast_hot the comparator's latch input sees 4.27 V from gate to bulk. In some mismatch samples the first event draws on vmid and the pump spends the window recovering, which lowers their efficiency to 15.3% at fast_hot (doc/notes/regulation-bench-start.md). The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+Three figures are open in signoff/pending. The output does not reach regulation within the 13 us of the start-up bench at any corner, because the rail holds vpump near vref + vfb, about 1.1 to 1.9 V, while the output is low; so the start-up and stress rows have no figure, and the CI benches are cut to 6 us. Over those runs the comparator's latch input sees 4.27 V from gate to bulk at fast_hot, and a PMOS of phase_gen's rising-edge flop 4.49 V from gate to source at tt, both over the 3.8 V limit. In some mismatch samples the first event draws on vmid and the pump spends the window recovering, which lowers their efficiency to 15.3% at fast_hot (doc/notes/regulation-bench-start.md). The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 
