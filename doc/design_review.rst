@@ -87,8 +87,8 @@ Findings of the first review
      - Regulation and Dickson runs start near steady state and last 4 us; the regulation window holds
        about 2.5 us of whole cycles. The start-up and stress benches are cut to 6 us. The re-enable case
        is a make target outside CI.
-     - CI prints each bench's time. A whole-circuit run costs about 300 s of one thread per simulated
-       microsecond with eight runs at a time, not the planned 30 s (doc/notes/sim-speed.md). The
+     - CI prints each bench's time. A whole-circuit run costs about 240 to 400 s of one thread per
+       simulated microsecond with eight runs at a time, not the planned 30 s (doc/notes/sim-speed.md). The
        clean-clone CI check with 13 us start-up and stress benches ran past 120 minutes, so the finding
        holds and is not fixed; the window is shorter than the planned 4 to 5 us for the same reason.
    * - R10

@@ -97,7 +97,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time. With eight runs at a time a whole-circuit run costs about 300 s a simulated microsecond, so CI takes well over its aim of 30 minutes (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time. With eight runs at a time a whole-circuit run costs about 240 to 400 s a simulated microsecond, so CI takes well over its aim of 30 minutes (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
 
 ## Open items
 

@@ -1,9 +1,10 @@
 # Run time of the whole-circuit benches
 
 The plan budgets 30 s of one thread per simulated microsecond for a whole-circuit transient. The circuit
-costs about 240 s alone and about 300 s with eight runs at once on this machine's eight cores (a 0.6 us
-profile run at tt, and the regulation runs of the clean-clone CI check of the present circuit, which took
-20 minutes each for 4 us). The circuit has about 520 transistors of the kit's PSP model and 4,008 circuit
+costs about 240 to 260 s alone (a 0.6 us profile run at tt, and single 6 us start-up and stress runs at
+tt), and with eight runs at once on this machine's eight cores about 240 s in the regulation bench and
+about 400 s in the start-up and stress benches (clean-clone CI check: 877 to 1,175 s for a 4 us
+regulation run, 4,862 to 5,322 s for a 13 us start-up or stress run). The circuit has about 520 transistors of the kit's PSP model and 4,008 circuit
 equations; ngspice takes about 7,000 points a microsecond, most in the 10 ns after each clock edge, and
 the model evaluation is 80% of the time.
 
