@@ -21,39 +21,45 @@ rcmp cmp_src cmp 200
 ccmp cmp 0 20f
 
 * bridges and controller
-* din = {cmp, en, clk} and dout = {en_sync, ready, grant1, grant0}, most significant bit first
+* din = {cmp, en, clk} and dout = {en_sync, ready, toggle1, toggle0}, most significant bit first
 aadc [cmp en clk] [cmp_d en_d clk_d] bridge_in
 .model bridge_in adc_bridge(in_low={0.45*vc} in_high={0.55*vc} rise_delay=0.1n fall_delay=0.1n)
 
-actrl [cmp_d en_d clk_d] [en_sync_d ready_d grant1_d grant0_d] ctrl
+actrl [cmp_d en_d clk_d] [en_sync_d ready_d toggle1_d toggle0_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ullboost_ctrl"] delay=0.5n
 
-adac [en_sync_d ready_d grant1_d grant0_d] [en_sync ready grant1 grant0] bridge_out
+adac [en_sync_d ready_d toggle1_d toggle0_d] [en_sync ready toggle1 toggle0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vc} out_undef=0 input_load=1f t_rise=0.3n t_fall=0.3n)
 
 * level shifter inputs as load
 cload_en_sync en_sync 0 5f
 cload_ready ready 0 5f
-cload_grant1 grant1 0 5f
-cload_grant0 grant0 0 5f
+cload_toggle1 toggle1 0 5f
+cload_toggle0 toggle0 0 5f
 
 .control
 set num_threads=1
-save clk en cmp en_sync ready grant1 grant0
+save clk en cmp en_sync ready toggle1 toggle0
 tran 0.5n 5u
 
-* events as phase_gen samples them, 10 ns after each edge
+* events as phase_gen sees them, each change of the toggles, sampled 10 ns after each edge
 let half = vc/2
 let events = 0
 let events_soft = 0
 let events_regulation = 0
+let previous0 = 0
+let previous1 = 0
 let k = 0
 repeat 49
   let t_rise = 60e-9 + k*100e-9
   let t_fall = 110e-9 + k*100e-9
-  meas tran g0_at find v(grant0) at=$&t_rise
-  meas tran g1_at find v(grant1) at=$&t_fall
-  let granted = (g0_at gt half) + (g1_at gt half)
+  meas tran t0_at find v(toggle0) at=$&t_rise
+  meas tran t1_at find v(toggle1) at=$&t_fall
+  let now0 = t0_at gt half
+  let now1 = t1_at gt half
+  let granted = (now0 ne previous0) + (now1 ne previous1)
+  let previous0 = now0
+  let previous1 = now1
   let events = events + granted
   if t_rise lt 3.05e-6
     let events_soft = events_soft + granted
@@ -69,8 +75,8 @@ meas tran en_sync_fall when v(en_sync)=$&half fall=1
 meas tran ready_rise when v(ready)=$&half rise=1
 meas tran ready_at_4us find v(ready) at=4.2u
 meas tran ready_end find v(ready) at=4.9u
-meas tran grant0_end_max max v(grant0) from=4.45u to=5u
-meas tran grant1_end_max max v(grant1) from=4.45u to=5u
+meas tran toggle0_end_max max v(toggle0) from=4.65u to=5u
+meas tran toggle1_end_max max v(toggle1) from=4.65u to=5u
 
 let grants_counted = events
 let grants_soft_start = events_soft
@@ -80,8 +86,8 @@ let ready_low_after_disable = 1 - ready_end / vc
 let en_sync_rise_us = en_sync_rise * 1e6
 let en_sync_fall_us = en_sync_fall * 1e6
 let ready_rise_us = ready_rise * 1e6
-let grant_after_disable_v = grant0_end_max + grant1_end_max
+let toggle_after_disable_v = toggle0_end_max + toggle1_end_max
 print grants_counted grants_soft_start grants_regulation ready_high ready_low_after_disable
-print en_sync_rise_us en_sync_fall_us ready_rise_us grant_after_disable_v
+print en_sync_rise_us en_sync_fall_us ready_rise_us toggle_after_disable_v
 .endc
 .end

@@ -6,11 +6,14 @@ rref vref_s vref 10k
 ibias_src vdd nbias dc 1u
 vclk clk_s 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk clk_s clk 200
-rgrant vdd grant 200
+ren vdd en 200
 
-* ullboost pump granted both events of every clock
+* ullboost pump granted both events of every clock: toggle0 flips 3 ns after every clock edge
+* with toggle1 held, as the controller's two toggles would in turn
+vtoggle toggle_s 0 pulse(0 {vdd} 53n 0.5n 0.5n 49.5n 100n)
+rtoggle toggle_s toggle 200
 xbias nbias 0 bias
-xgen clk grant grant grant nbias p1 p2 p3 p4 p5 p6 vdd 0 phase_gen
+xgen toggle 0 en nbias p1 p2 p3 p4 p5 p6 vdd 0 phase_gen
 vfb_src vfbs 0 1.2
 rfb vfbs vfb 800k
 xrail vref vfb nbias vpump vpump vdd 0 rail

@@ -12,7 +12,7 @@ from netlist import NetlistError, transistors_of_files
 from rawfile import RawError, read
 
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
-SOFT_STEP = 1.6e-6
+SOFT_STEP = 0.4e-6
 
 
 def worst_pairs(devices, names, data, spans):

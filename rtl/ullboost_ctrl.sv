@@ -4,29 +4,31 @@ module ullboost_ctrl (
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
-    output logic [1:0] grant,
+    output logic [1:0] toggle,
     output logic       ready,
     output logic       en_sync
 );
 
   logic       enable_meta;
-  logic [5:0] start_count;
+  logic       active;
+  logic [3:0] start_count;
   logic [1:0] start_step;
   logic [1:0] start_phase;
   logic       start_allowed;
   logic       ready_next;
   logic [1:0] grant_next;
+  logic       grant_fall;
+  logic       running;
 
-  // en low clears only the first stage, so grant, ready and en_sync fall together on the next rising edge
-  // and en_sync changes only on an edge. Flops that meet the clear at an edge may settle either way, all legal.
+  // en low clears only the first stage, so every output moves on a clock edge
   always_ff @(posedge clk or negedge en) begin
     if (!en) enable_meta <= 1'b0;
     else enable_meta <= 1'b1;
   end
 
-  // soft-start share
+  // soft-start share, four clocks a step
   // the phase is bit-reversed so that 2 and 3 clocks in 4 are spread evenly
-  assign start_step    = start_count[5:4];
+  assign start_step    = start_count[3:2];
   assign start_phase   = {start_count[0], start_count[1]};
   assign start_allowed = start_phase <= start_step;
 
@@ -37,17 +39,35 @@ module ullboost_ctrl (
     else grant_next = cmp ? 2'b00 : 2'b01;
   end
 
+  // Each granted event flips one toggle, and phase_gen pumps on the xor of the two. en_sync
+  // falls only with the toggles equal, one clock after en once a last event squares them, and
+  // rises only with both toggles cleared, so phase_gen never sees a change of en_hv mid-event.
+  // The if-else chains, not conditional operators, let a start with en already high leave the
+  // unknown power-up state in simulation.
+  assign running = enable_meta & en_sync;
+
   always_ff @(posedge clk) begin
-    en_sync <= enable_meta;
-    if (!enable_meta) begin
-      grant       <= 2'b00;
-      ready       <= 1'b0;
-      start_count <= 6'd0;
+    active <= enable_meta;
+    if (!enable_meta) en_sync <= active & (toggle[0] != toggle[1]);
+    else if (toggle == 2'b00) en_sync <= 1'b1;
+
+    if (running) begin
+      toggle[0]  <= toggle[0] ^ grant_next[0];
+      grant_fall <= grant_next[1];
+      ready      <= ready_next;
+      if (!ready_next && start_step != 2'd3) start_count <= start_count + 4'd1;
     end else begin
-      grant <= grant_next;
-      ready <= ready_next;
-      if (!ready_next && start_step != 2'd3) start_count <= start_count + 6'd1;
+      if (en_sync) toggle[0] <= toggle[1];
+      else toggle[0] <= 1'b0;
+      grant_fall  <= 1'b0;
+      ready       <= 1'b0;
+      start_count <= 4'd0;
     end
+  end
+
+  always_ff @(negedge clk) begin
+    if (en_sync) toggle[1] <= toggle[1] ^ grant_fall;
+    else toggle[1] <= 1'b0;
   end
 
 endmodule

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // one input and one output vector, because d_cosim maps ports by position
-// din = {cmp, en, clk}, dout = {en_sync, ready, grant[1], grant[0]}
+// din = {cmp, en, clk}, dout = {en_sync, ready, toggle[1], toggle[0]}
 module ullboost_ctrl_cosim (
     input  logic [2:0] din,
     output logic [3:0] dout
@@ -21,7 +21,7 @@ module ullboost_ctrl_cosim (
       .clk(din_held[0]),
       .en(din_held[1]),
       .cmp(din_held[2]),
-      .grant(dout[1:0]),
+      .toggle(dout[1:0]),
       .ready(dout[2]),
       .en_sync(dout[3])
   );

@@ -6,16 +6,16 @@
 
 * controller
 aadc [cmp_core en clk] [cmp_d en_d clk_d] ctrl_in
-actrl [cmp_d en_d clk_d] [en_sync_d ready_d grant1_d grant0_d] ctrl
-adac [en_sync_d ready_d grant1_d grant0_d] [en_sync ready grant1 grant0] ctrl_out
+actrl [cmp_d en_d clk_d] [en_sync_d ready_d toggle1_d toggle0_d] ctrl
+adac [en_sync_d ready_d toggle1_d toggle0_d] [en_sync ready toggle1 toggle0] ctrl_out
 .model ctrl_in adc_bridge(in_low={0.45*vdd_core} in_high={0.55*vdd_core} rise_delay=0.1n fall_delay=0.1n)
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ullboost_ctrl"] delay=0.5n
 .model ctrl_out dac_bridge(out_low=0 out_high={vdd_core} out_undef=0 input_load=1f t_rise=0.3n t_fall=0.3n)
 
 * level shifters
 xls_clk clk clk_hv clk_hv_b vdd_core vdd_ls vss level_up
-xls_grant0 grant0 grant0_hv grant0_hv_b vdd_core vdd_ls vss level_up
-xls_grant1 grant1 grant1_hv grant1_hv_b vdd_core vdd_ls vss level_up
+xls_toggle0 toggle0 toggle0_hv toggle0_hv_b vdd_core vdd_ls vss level_up
+xls_toggle1 toggle1 toggle1_hv toggle1_hv_b vdd_core vdd_ls vss level_up
 xls_en en_sync en_hv en_hv_b vdd_core vdd_ls vss level_up
 xls_trim0 trim0 tap0 tapb0 vdd_core vdd_ls vss level_up
 xls_trim1 trim1 tap1 tapb1 vdd_core vdd_ls vss level_up
@@ -25,7 +25,7 @@ xls_cmp cmp cmp_core vdd_core vss level_down
 
 * bias, phases and pump
 xbias ibias vss bias
-xgen clk_hv grant0_hv grant1_hv en_hv ibias p1 p2 p3 p4 p5 p6 vdd_gen vss phase_gen
+xgen toggle0_hv toggle1_hv en_hv ibias p1 p2 p3 p4 p5 p6 vdd_gen vss phase_gen
 xrail vref vfb ibias vpump vpump vdd_rail vss rail
 xpump p1 p2 p3 p4 p5 p6 vpump vmid vout vss pump
 

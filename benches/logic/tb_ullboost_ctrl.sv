@@ -11,7 +11,7 @@ module tb_ullboost_ctrl;
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       cmp = 1'bx;
-  logic [1:0] grant;
+  logic [1:0] toggle;
   logic       ready;
   logic       en_sync;
 
@@ -19,7 +19,7 @@ module tb_ullboost_ctrl;
       .clk(clk),
       .en(en),
       .cmp(cmp),
-      .grant(grant),
+      .toggle(toggle),
       .ready(ready),
       .en_sync(en_sync)
   );
@@ -37,69 +37,93 @@ module tb_ullboost_ctrl;
   // reference model
   // allowed clocks of soft-start steps 3 to 0, bit i of a step for clock index mod 4 = i
   localparam logic [15:0] SHARE_MASKS = {4'b1111, 4'b0111, 4'b0101, 4'b0001};
+  localparam int STEP_CLOCKS = 4;
 
   logic       armed = 1'b0;
+  logic       model_active = 1'b0;
   logic       model_ready = 1'b0;
   int         soft_index = 0;
-  logic [1:0] expected_grant = 2'b00;
+  logic [1:0] expected_toggle = 2'b00;
+  logic       expected_fall = 1'b0;
   logic       expected_ready = 1'b0;
   logic       expected_en_sync = 1'b0;
+  logic [1:0] expected_toggle_before = 2'b00;
+  logic       model_running = 1'b0;
 
   int         handover_steps[4] = '{0, 0, 0, 0};
   int         rising_edges = 0;
   int         low_edges = 0;
   realtime    last_rising = -1.0;
+  realtime    last_falling = -1.0;
 
   always @(negedge en) armed = 1'b0;
 
+  // en_sync falls only with the toggles equal and rises only with both cleared
   always @(posedge clk) begin
-    logic active;
+    logic running;
+    logic [1:0] grant;
     int   step;
 
     last_rising = $realtime;
     rising_edges++;
-    active = armed;
-    expected_en_sync = active;
+    running = armed && expected_en_sync;
+    model_running = running;
+    grant = 2'b00;
 
-    if (!active) begin
-      expected_grant = 2'b00;
+    if (!running) begin
+      expected_toggle[0] = expected_en_sync ? expected_toggle[1] : 1'b0;
       expected_ready = 1'b0;
       model_ready    = 1'b0;
       soft_index     = 0;
     end else if (model_ready || cmp === 1'b1) begin
-      if (!model_ready) handover_steps[(soft_index / 16 > 3) ? 3 : soft_index / 16]++;
+      if (!model_ready) handover_steps[(soft_index / STEP_CLOCKS > 3) ? 3 : soft_index / STEP_CLOCKS]++;
       model_ready    = 1'b1;
       expected_ready = 1'b1;
-      expected_grant = (cmp === 1'b1) ? 2'b00 : 2'b01;
+      grant = (cmp === 1'b1) ? 2'b00 : 2'b01;
     end else begin
-      step = (soft_index / 16 > 3) ? 3 : soft_index / 16;
+      step = (soft_index / STEP_CLOCKS > 3) ? 3 : soft_index / STEP_CLOCKS;
       expected_ready = 1'b0;
-      expected_grant = SHARE_MASKS[4*step+soft_index%4] ? 2'b11 : 2'b00;
+      grant = SHARE_MASKS[4*step+soft_index%4] ? 2'b11 : 2'b00;
       soft_index++;
     end
+    if (running) expected_toggle[0] = expected_toggle[0] ^ grant[0];
+    expected_fall = grant[1];
 
+    if (armed) expected_en_sync = expected_en_sync || expected_toggle_before == 2'b00;
+    else expected_en_sync = model_active && expected_toggle_before[0] != expected_toggle_before[1];
+    model_active = armed;
     armed = (en === 1'b1);
+  end
+
+  // the toggles as they stood before the next rising edge
+  always @(negedge clk) begin
+    last_falling = $realtime;
+    expected_toggle[1] = expected_en_sync ? expected_toggle[1] ^ expected_fall : 1'b0;
+    expected_toggle_before = expected_toggle;
   end
 
   // $isunknown of a concatenation returns 1 in this icarus, so the xor of all bits stands in
   function automatic logic unknown_output();
-    return (^{grant, ready, en_sync}) === 1'bx;
+    return (^{toggle, ready, en_sync}) === 1'bx;
   endfunction
 
-  // reset test and model comparison, 1 ns after each rising edge
+  // reset test and model comparison, 1 ns after each edge
+  // the toggles are cleared only once en_sync is low, so the off state is reached on the third rising edge
   logic reset_window = 1'b1;
+  logic [1:0] toggle_before = 2'b00;
+  logic en_sync_before = 1'b0;
 
   always @(posedge clk) begin
     #1;
     if (en === 1'b1) reset_window = 1'b0;
     low_edges = (en === 1'b0) ? low_edges + 1 : 0;
 
-    if (rising_edges >= 2 || !reset_window) begin
+    if (rising_edges >= 3 || !reset_window) begin
       checks++;
       if (unknown_output())
-        fail($sformatf("unknown output grant %b ready %b en_sync %b", grant, ready, en_sync));
+        fail($sformatf("unknown output toggle %b ready %b en_sync %b", toggle, ready, en_sync));
       else begin
-        if (grant !== expected_grant) fail($sformatf("grant %b, model %b", grant, expected_grant));
+        if (toggle[0] !== expected_toggle[0]) fail($sformatf("toggle[0] %b, model %b", toggle[0], expected_toggle[0]));
         if (ready !== expected_ready) fail($sformatf("ready %b, model %b", ready, expected_ready));
         if (en_sync !== expected_en_sync)
           fail($sformatf("en_sync %b, model %b", en_sync, expected_en_sync));
@@ -108,48 +132,80 @@ module tb_ullboost_ctrl;
 
     // properties that hold apart from the model
     if (!unknown_output()) begin
-      if (!en_sync && (grant != 2'b00 || ready)) fail("grant or ready while en_sync is low");
-      if (ready && grant[1]) fail("two events in one clock in regulation");
-      if (en_sync && !ready && grant == 2'b01) fail("single event in soft-start");
+      if (!en_sync && ready) fail("ready while en_sync is low");
+      if (en_sync !== en_sync_before && toggle[0] !== toggle[1]) fail("en_sync changed with the toggles unequal");
+      if (en_sync && !en_sync_before && toggle !== 2'b00) fail("en_sync rose with a toggle set");
     end
+    toggle_before = toggle;
+    en_sync_before = en_sync;
   end
 
-  // outputs move only on a rising clock edge
-  always @(grant or ready or en_sync) begin
-    if ($realtime != last_rising) fail("output changed away from a rising edge");
+  always @(negedge clk) begin
+    #1;
+    if (rising_edges >= 3 || !reset_window) begin
+      if (toggle[1] !== expected_toggle[1]) fail($sformatf("toggle[1] %b, model %b", toggle[1], expected_toggle[1]));
+      if (en_sync === 1'b1 && ready === 1'b1 && toggle[1] !== toggle_before[1])
+        fail("two events in one clock in regulation");
+    end
+    toggle_before = toggle;
   end
 
-  // en low takes grant, ready and en_sync low on the next rising edge
+  // each output moves on its own clock edge only
+  always @(toggle[0] or ready or en_sync) begin
+    if ($realtime != last_rising) fail("toggle[0], ready or en_sync changed away from a rising edge");
+  end
+  always @(toggle[1]) begin
+    if ($realtime != last_falling) fail("toggle[1] changed away from a falling edge");
+  end
+
+  // en low takes ready low on the next rising edge and en_sync low by the second,
+  // with at most one event after the first
   int disables = 0;
+  int events_after_disable = 0;
+  logic counting_disable = 1'b0;
 
   always @(negedge en) begin
     if ($realtime > 0) begin
       @(posedge clk);
       #1;
       disables++;
-      if (grant !== 2'b00 || ready !== 1'b0 || en_sync !== 1'b0)
-        fail($sformatf("after en fell grant %b ready %b en_sync %b", grant, ready, en_sync));
+      if (ready !== 1'b0) fail($sformatf("after en fell ready %b", ready));
+      if (en === 1'b0) begin
+        events_after_disable = 0;
+        counting_disable = 1'b1;
+        @(posedge clk);
+        #1;
+        if (en === 1'b0 && en_sync !== 1'b0) fail("en_sync still high two edges after en fell");
+        #(PERIOD / 2);
+        if (en === 1'b0 && events_after_disable > 1)
+          fail($sformatf("%0d events after en fell", events_after_disable));
+        counting_disable = 1'b0;
+      end
     end
   end
 
-  // soft-start share, counted in whole 16-clock windows from the rise of en_sync
+  // soft-start share, counted in whole windows of a step from the rise of en_sync
   int window_index = 0;
   int window_grants = 0;
   int window_step = 0;
   int windows_checked[4] = '{0, 0, 0, 0};
+  logic toggle_at_rise = 1'b0;
 
+  always @(posedge clk) toggle_at_rise <= toggle[0];
+
+  // a window restarts on every clock that the model does not run, such as the first after en_sync rises
   always @(posedge clk) begin
     #2;
-    if (en_sync !== 1'b1 || ready !== 1'b0) begin
+    if (!model_running || ready !== 1'b0) begin
       window_index  = 0;
       window_grants = 0;
     end else begin
-      if (grant == 2'b11) window_grants++;
+      if (toggle[0] !== toggle_at_rise) window_grants++;
       window_index++;
-      if (window_index % 16 == 0) begin
-        window_step = (window_index / 16 - 1 > 3) ? 3 : window_index / 16 - 1;
-        if (window_grants != 4 * (window_step + 1))
-          fail($sformatf("step %0d granted %0d of 16 clocks", window_step, window_grants));
+      if (window_index % STEP_CLOCKS == 0) begin
+        window_step = (window_index / STEP_CLOCKS - 1 > 3) ? 3 : window_index / STEP_CLOCKS - 1;
+        if (window_grants != window_step + 1)
+          fail($sformatf("step %0d granted %0d of %0d clocks", window_step, window_grants, STEP_CLOCKS));
         windows_checked[window_step]++;
         window_grants = 0;
       end
@@ -157,6 +213,7 @@ module tb_ullboost_ctrl;
   end
 
   // phase_gen and pump output
+  // phase_gen pumps on each change of the toggles' xor while en_sync is high, one launch delay later;
   // an event adds one step to the output and the load takes load_per_clock steps every clock
   real     level = 0.0;
   real     target = 1.0e9;
@@ -164,7 +221,6 @@ module tb_ullboost_ctrl;
   logic    random_cmp = 1'b0;
   int      seed = 1;
   int      events = 0;
-  realtime last_low_strobe = 0.0;
   int      events_since_low = 0;
   int      handovers = 0;
   int      handover_events_max = 0;
@@ -172,12 +228,19 @@ module tb_ullboost_ctrl;
   task automatic launch_event();
     events++;
     events_since_low++;
+    if (counting_disable) events_after_disable++;
     level = level + 1.0;
   endtask
 
+  always @(toggle[0] or toggle[1]) begin
+    if (en_sync === 1'b1 && (^toggle) !== 1'bx) begin
+      #(LAUNCH_DELAY);
+      launch_event();
+    end
+  end
+
   always @(posedge clk) begin
     #(LAUNCH_DELAY);
-    if (en_sync === 1'b1 && grant[0] === 1'b1) launch_event();
     level = (level > load_per_clock) ? level - load_per_clock : 0.0;
   end
 
@@ -187,13 +250,8 @@ module tb_ullboost_ctrl;
     if (cmp !== 1'bx) begin
       decision = random_cmp ? ($random(seed) & 1) : (level >= target);
       cmp = decision;
-      if (!decision) begin
-        last_low_strobe  = $realtime;
-        events_since_low = 0;
-      end
+      if (!decision) events_since_low = 0;
     end
-    #(LAUNCH_DELAY / 2);
-    if (en_sync === 1'b1 && grant[1] === 1'b1) launch_event();
   end
 
   // hand-over: events granted before ready rose that launch after the last low decision
@@ -235,12 +293,14 @@ module tb_ullboost_ctrl;
     en = ~level_during;
   endtask
 
-  // returns 1 ns after the first rising edge that registers grant_value
-  task automatic wait_grant(input logic [1:0] grant_value);
+  // returns 1 ns after the first rising edge that launches an event, in regulation or in soft-start
+  task automatic wait_event(input logic in_regulation);
+    logic previous;
     do begin
+      previous = toggle[0];
       @(posedge clk);
       #1;
-    end while (grant !== grant_value);
+    end while (toggle[0] === previous || ready !== in_regulation);
   endtask
 
   // soft-start until the output reaches target, then regulation
@@ -266,7 +326,7 @@ module tb_ullboost_ctrl;
     clocks(40);
 
     // en falls just after a granted event has launched
-    wait_grant(2'b01);
+    wait_event(1'b1);
     #(LAUNCH_DELAY + 4.0);
     en = 1'b0;
     clocks(10);
@@ -300,7 +360,7 @@ module tb_ullboost_ctrl;
     level  = 0.0;
     target = 1.0e9;
     enable_at(25.0);
-    wait_grant(2'b11);
+    wait_event(1'b0);
     #(LAUNCH_DELAY + 3.0);
     en = 1'b0;
     #20;
@@ -317,7 +377,7 @@ module tb_ullboost_ctrl;
     pulse_en(1'b1, 70.0, 60.0);
     short_pulses++;
     clocks(3);
-    if (en_sync !== 1'b0 || grant !== 2'b00) fail("short high pulse enabled the pump");
+    if (en_sync !== 1'b0 || toggle !== 2'b00) fail("short high pulse enabled the pump");
 
     // random en and comparator, fixed seed
     // toggles fall 0.3 ns and 0.7 ns off the integer grid of the clock edges, so none races an edge
