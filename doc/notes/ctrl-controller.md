@@ -1,6 +1,6 @@
 # ullboost_ctrl
 
-The controller grants pumping events clock by clock from the comparator decision. It runs on the 10 MHz core clock, registers every output on the rising edge and has no reset pin, because en low is the reset. The RTL is rtl/ullboost_ctrl.sv.
+The controller grants pumping events clock by clock from the comparator decision. It runs on the 10 MHz core clock and has no reset pin, because en low is the reset. The RTL is rtl/ullboost_ctrl.sv.
 
 ## Ports
 
@@ -9,28 +9,33 @@ The controller grants pumping events clock by clock from the comparator decision
 | clk | input | 10 MHz core clock |
 | en | input | enable, asynchronous |
 | cmp | input | comparator decision from level_down, 1 when vfb is above vref |
-| grant[1:0] | output | grant[0] grants the event after the next rising edge, grant[1] the event after the following falling edge |
+| toggle[0] | output | changes on a rising edge for each event granted there |
+| toggle[1] | output | changes on a falling edge for each event granted there |
 | ready | output | soft-start has ended and the output is in regulation |
 | en_sync | output | synchronised enable for phase_gen |
 
 ## Operation
 
-en passes through two flops. The first is cleared asynchronously while en is low, and the second is en_sync. grant, ready and the soft-start counter take the first flop as their enable, so after en falls all three outputs are low from the next rising edge, and en_sync changes only on a clock edge. After en rises, en_sync and the first grant appear together on the second rising edge.
+phase_gen pumps one event on every change of toggle[0] xor toggle[1] while en_sync is high. Each toggle comes from one flop, so it never glitches, and the two change 50 ns apart at the closest. phase_gen therefore needs no clock of its own: an idle clock moves nothing in it, and the event starts about 2 ns after the edge that grants it, once the toggle has crossed its level shifter. Earlier the controller sent grant levels and phase_gen sampled them with flops on a delayed clock, which switched a delay cell and two clock trees on every clock edge whether or not an event was granted.
 
-cmp is sampled on every rising edge, so each decision made on a falling edge acts on the next clock. While ready is low and cmp is 0, the controller grants both events (grant = 11) on an allowed share of clocks. The share steps every 16 clocks, counted from the rise of en_sync.
+en passes through a flop that is cleared asynchronously while en is low. cmp is sampled on every rising edge, so each decision made on a falling edge acts on the next clock. While ready is low and cmp is 0, the controller grants both events of an allowed share of clocks, toggle[0] on the rising edge and toggle[1] on the falling edge that follows. The share steps every four clocks, counted from the first clock after en_sync rises.
 
-| Step | Clocks after en_sync rises | Share | Granted clock index mod 4 |
+| Step | Clocks | Share | Granted clock index mod 4 |
 |---|---|---|---|
-| 0 | 0 to 15 | 25% | 0 |
-| 1 | 16 to 31 | 50% | 0, 2 |
-| 2 | 32 to 47 | 75% | 0, 1, 2 |
-| 3 | 48 on | 100% | all |
+| 0 | 0 to 3 | 25% | 0 |
+| 1 | 4 to 7 | 50% | 0, 2 |
+| 2 | 8 to 11 | 75% | 0, 1, 2 |
+| 3 | 12 on | 100% | all |
 
-The first cmp = 1 ends soft-start. The edge that samples it asserts ready and registers grant = 00. In regulation the controller grants one event a clock, grant = 01 when cmp is 0 and 00 when cmp is 1. ready stays high until en falls.
+The first cmp = 1 ends soft-start. The edge that samples it asserts ready and grants nothing. In regulation the controller grants at most one event a clock, on the rising edge, when cmp is 0. ready stays high until en falls.
 
 Events launched between the last low decision and the hand-over edge were granted on older decisions. There are at most three, the falling-edge event of the last low decision's own clock and both events of the next clock.
 
-Before the first rising edge after power-up, grant and en_sync hold whatever their flops powered up with. The first rising edge with en low clears both.
+## Enable and disable
+
+phase_gen must never see en_hv change in the middle of an event, and its rest state needs the two toggles equal. The first rising edge after en falls grants nothing and copies toggle[1] into toggle[0], which launches one last event when the toggles differ. en_sync stays high for that clock and falls on the next edge, or falls at once when the toggles were already equal. With en_sync low both toggles are cleared, toggle[0] on a rising and toggle[1] on a falling edge. en_sync rises again only on a rising edge that finds both toggles at 0, and the first event follows one clock later.
+
+From power-up with en low, every output is known from the third rising edge on, because the toggles are cleared only after en_sync has fallen. With en high from power-up the simulation leaves its unknown state the same way, because the flops' next states are written as if-else chains.
 
 ## Co-simulation
 
@@ -39,42 +44,24 @@ ngspice runs the controller through d_cosim and Icarus. `make rtl` compiles rtl/
 | Vector | Bit 3 | Bit 2 | Bit 1 | Bit 0 |
 |---|---|---|---|---|
 | din[2:0] | | cmp | en | clk |
-| dout[3:0] | en_sync | ready | grant[1] | grant[0] |
-
-```
-aadc [cmp en clk] [cmp_d en_d clk_d] bridge_in
-actrl [cmp_d en_d clk_d] [en_sync_d ready_d grant1_d grant0_d] ctrl
-adac [en_sync_d ready_d grant1_d grant0_d] [en_sync ready grant1 grant0] bridge_out
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ullboost_ctrl"] delay=0.5n
-```
+| dout[3:0] | en_sync | ready | toggle[1] | toggle[0] |
 
 The wrapper holds the last known level of each input, because adc_bridge reports a level between its thresholds as unknown (see ctrl-cosim-unknown-input.md).
 
-benches/ctrl_cosim.sp runs the chain with en rising at 0.5 us, cmp high from 3.01 us to 3.41 us and again from 3.61 us, and en falling at 4.33 us. It counts events where phase_gen samples grant, 10 ns after each edge. The schematic results were the same at tt, slow_cold and fast_hot.
-
-| Figure | Value |
-|---|---|
-| grants_counted | 18 |
-| grants_soft_start | 16 |
-| grants_regulation | 2 |
-| ready_high | 1 |
-| ready_low_after_disable | 1 |
-| en_sync_rise_us | 0.651 |
-| ready_rise_us | 3.051 |
-| en_sync_fall_us | 4.351 |
-| grant_after_disable_v | 0 |
+benches/ctrl_cosim.sp runs the chain with en rising at 0.5 us, cmp high from 3.01 us to 3.41 us and again from 3.61 us, and en falling at 4.33 us. It counts the toggle changes, sampled 10 ns after each edge. Its figures at tt (`signoff sim` of a scratch configuration with this bench alone) were 38 events, 34 in soft-start and 4 in regulation, en_sync rising at 0.651 us and falling at 4.351 us, ready rising at 3.051 us, and both toggles at 0 V after the disable.
 
 ## Logic bench
 
-benches/logic/tb_ullboost_ctrl.sv drives the controller from a reference model of its own and compares grant, ready and en_sync on every rising edge. A model of phase_gen launches events from grant and en_sync, and a model of the output and comparator turns them into cmp. The bench covers:
-- the reset test, from power-up with every flop unknown, en low and cmp unknown, which fails on any x or z output from the second rising edge on
-- a whole soft-start into step 3, with the grants of every complete 16-clock window counted
+benches/logic/tb_ullboost_ctrl.sv drives the controller from a reference model of its own and compares the toggles, ready and en_sync after every edge. A model of phase_gen launches an event 10 ns after each toggle change while en_sync is high, and a model of the output and comparator turns the events into cmp. The bench covers:
+- the reset test, from power-up with every flop unknown, en low and cmp unknown, which fails on any x or z output from the third rising edge on
+- a whole soft-start into step 3, with the grants of every complete four-clock window counted
+- en_sync changing only with the toggles equal, rising only with both at 0, and at most one event after en falls
 - hand-overs in each step, with the events launched after the last low decision counted
 - regulation, where a second event in a clock fails
 - en falling during a granted event, low glitches in soft-start, in regulation and across an edge, and high pulses shorter than a clock
 - re-enabling, and 500 random en changes with random comparator decisions from a fixed seed
 
-Any output that changes away from a rising edge fails. The bench also fails when a case above was not reached. `make logic` (benches/logic/run.sh) compiles it into build/logic and prints `failures = N`, with a non-zero exit when a tool fails or no count is printed. It reported failures = 0 over 4,534 checked clocks, with at most three events at a hand-over.
+Any output that changes away from its own clock edge fails. The bench also fails when a case above was not reached. `make logic` (benches/logic/run.sh) compiles it into build/logic and prints `failures = N`, with a non-zero exit when a tool fails or no count is printed. It reported failures = 0 over 4,459 checked clocks and 1,102 events, with at most three events at a hand-over.
 
 ## Physical flow
 
@@ -84,12 +71,12 @@ The script then runs the kit's KLayout DRC on one thread without the density rul
 
 | Figure | Value | Corner |
 |---|---|---|
-| setup_slack_ns | 78.97 | slow (1.08 V, 125 C) |
-| hold_slack_ns | 0.198 | fast (1.32 V, -40 C) |
+| setup_slack_ns | 29.14 | slow (1.08 V, 125 C) |
+| hold_slack_ns | 0.197 | fast (1.32 V, -40 C) |
 | route_violations | 0 | |
 | antenna_violations | 0 | |
 | drc_violations | 0 | |
 | violations | 0 | |
 | gate_failures | 0 | |
 
-The routed block has 11 flops and 64 logic cells in 1,132 um2, 12% of the core. The flow's power report, at its default switching activity, gives 6.9 uW at the slow corner and 10.5 uW at the fast corner. A whole run took about 4 minutes on two cores.
+The synthesised block has 11 flops and 43 logic cells in 938 um2, 12% of the core after the clock tree. The worst setup path now ends at the falling-edge toggle flop, half a clock after the rising edge that grants its event. The flow's power report, at its default switching activity, gives 7.4 uW at the slow corner and 11.2 uW at the fast corner. These figures are from one `make flow` run of the toggle controller, which took 148 s on two cores.
