@@ -48,7 +48,7 @@ clean:
 	rm -rf build
 
 # benches that judge every transistor store only its terminal nodes
-SAVED := doubler stress reenable
+SAVED := doubler stress reenable phase_gen
 saves: $(SAVED:%=build/saves/%.spice)
 
 build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spice/*.spice) benches/ullboost_tb.spice

@@ -8,18 +8,18 @@ xdiode nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 vin in_src 0 pwl(0 0 10n 0 10.5n {vdd} 60n {vdd} 60.5n 0 110n 0 110.5n {vdd} 160n {vdd} 160.5n 0)
 rin in_src in 200
 
-* the middle cell is measured, each cell drives the gates it drives in phase_gen
-x1 in d1 nbias vdd 0 delay_cell
-xa1 d1 l1 na1 vdd 0 pg_nand2
-xo1 d1 l1 no1 vdd 0 pg_nor2
-c1 d1 0 2f
-x2 d1 d2 nbias vdd_cell 0 delay_cell
-xa2 d2 l2 na2 vdd 0 pg_nand2
-xo2 d2 l2 no2 vdd 0 pg_nor2
-c2 d2 0 2f
-x3 d2 d3 nbias vdd 0 delay_cell
-vl1 l1 0 0
-vl2 l2 0 0
+* the middle cell is measured; each output selects one pass gate and is passed by another into a
+* phase driver, as inside phase_gen
+x1 in in_b d1 nbias vdd 0 delay_cell
+xs1 d1 d1_b low ps1 vdd 0 pg_pass
+xp1 vdd 0 d1 pd1 vdd 0 pg_pass
+xo1 pd1 po1 vdd 0 pg_drv
+x2 d1 d1_b d2 nbias vdd_cell 0 delay_cell
+xs2 d2 d2_b low ps2 vdd 0 pg_pass
+xp2 vdd 0 d2 pd2 vdd 0 pg_pass
+xo2 pd2 po2 vdd 0 pg_drv
+x3 d2 d2_b d3 nbias vdd 0 delay_cell
+vlow low 0 0
 
 .control
 set num_threads=1

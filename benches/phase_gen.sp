@@ -1,4 +1,4 @@
-phase_gen bench: launch, event timing, rest state and idle current
+phase_gen bench: events from the controller's toggles, idle and disabled states, terminal pairs
 .param vload=2.4
 
 * supplies and bias
@@ -7,23 +7,21 @@ vdut vdd_dut 0 {vdd}
 ibias vdd nbias dc 1u
 xdiode nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
 
-* clock with rising edges at 50 ns + k 100 ns
-vclk clk_src 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
-rclk clk_src clk_hv 200
-
-* enable and grants change 20 ns after a rising edge
-* both granted for two clocks, grant0 alone, grant1 alone, two clocks of none,
-* then grant0 alone and enable falling inside that event, which leaves one event back to rest
-ven en_src 0 pwl(0 0 1070n 0 1070.5n {vdd} 1770n {vdd} 1770.5n 0)
-vg0 g0_src 0 pwl(0 0 1070n 0 1070.5n {vdd} 1270n {vdd} 1270.5n {vdd} 1370n {vdd} 1370.5n 0
-+ 1670n 0 1670.5n {vdd} 1770n {vdd} 1770.5n 0)
-vg1 g1_src 0 pwl(0 0 1070n 0 1070.5n {vdd} 1270n {vdd} 1270.5n 0 1370n 0 1370.5n {vdd}
-+ 1470n {vdd} 1470.5n 0)
+* toggles change 2 to 4 ns after the edges of a 10 MHz clock (rising at 50 ns + k 100 ns),
+* toggle0 after rising and toggle1 after falling edges, never within 40 ns of each other
+* enable at 300 ns, toggles still until 1 us, then eight events with idle clocks between them;
+* the last toggle0 change at 1803 ns restores toggle0 = toggle1 ahead of the disable at 1910 ns,
+* and both toggles move while disabled, ending unequal
+ven en_src 0 pwl(0 0 300n 0 300.5n {vdd} 1910n {vdd} 1910.5n 0)
+vt0 t0_src 0 pwl(0 0 1052n 0 1052.5n {vdd} 1153n {vdd} 1153.5n 0 1353n 0 1353.5n {vdd}
++ 1552n {vdd} 1552.5n 0 1803n 0 1803.5n {vdd} 2053n {vdd} 2053.5n 0)
+vt1 t1_src 0 pwl(0 0 1104n 0 1104.5n {vdd} 1202n {vdd} 1202.5n 0 1304n 0 1304.5n {vdd}
++ 2003n {vdd} 2003.5n 0 2104n 0 2104.5n {vdd})
 ren en_src en_hv 200
-rg0 g0_src grant0_hv 200
-rg1 g1_src grant1_hv 200
+rt0 t0_src toggle0_hv 200
+rt1 t1_src toggle1_hv 200
 
-xdut clk_hv grant0_hv grant1_hv en_hv nbias p1 p2 p3 p4 p5 p6 vdd_dut 0 phase_gen
+xdut toggle0_hv toggle1_hv en_hv nbias p1 p2 p3 p4 p5 p6 vdd_dut 0 phase_gen
 
 * each phase drives a driver input on the 2.4 V rail and its wire
 vload load 0 {vload}
@@ -46,15 +44,13 @@ xlp6 l6 p6 load load sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 xln6 l6 p6 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 cw6 p6 0 10f
 
+* the terminals of every transistor, for the largest pair
+.include $ROOT/build/saves/phase_gen.spice
+
 .control
 set num_threads=1
-save vdd_dut clk_hv en_hv xdut.s0 xdut.s1 p1 p2 p3 p4 p5 p6 vdut#branch
-* start from zero, so the flops begin in no chosen state and enable low must park them
-tran 0.2n 2050n uic
-
-* table for benches/phase_gen_measure.py
-set wr_singlescale
-set wr_vecnames
-wrdata phase_gen.txt v(vdd_dut) v(clk_hv) v(en_hv) v(xdut.s0) v(xdut.s1) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) vdut#branch
+save vdut#branch
+tran 0.2n 2200n uic
+write phase_gen.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Figures of the phase_gen bench, from the table that its deck writes with wrdata."""
+"""Figures of the phase_gen bench, from the raw file that its deck writes."""
 import argparse
 import os
 import pathlib
@@ -6,37 +6,17 @@ import sys
 
 import numpy as np
 
-COLUMNS = ["v(vdd_dut)", "v(clk_hv)", "v(en_hv)", "v(xdut.s0)", "v(xdut.s1)",
-           "v(p1)", "v(p2)", "v(p3)", "v(p4)", "v(p5)", "v(p6)", "vdut#branch"]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from measure import MeasureError
+from netlist import NetlistError, transistors_of_files
+from rawfile import RawError, read
+from stress import worst_pairs
+
+SIGNALS = ["vdd_dut", "toggle0_hv", "toggle1_hv", "en_hv", "xdut.s0", "xdut.s1",
+           "p1", "p2", "p3", "p4", "p5", "p6", "i(vdut)"]
 PHASES = ["p1", "p2", "p3", "p4", "p5", "p6"]
 REST = {"p1": 0, "p2": 1, "p3": 0, "p4": 1, "p5": 1, "p6": 1}
-
-
-class MeasureError(Exception):
-    pass
-
-
-def read_table(path):
-    """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise MeasureError(f"{path} is empty")
-    names = lines[0].split()
-    try:
-        data = np.array([[float(value) for value in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise MeasureError(f"{path} has a garbled row: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path} has {data.shape} values for {len(names)} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds a value that is not finite")
-    table = {name: data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(table[names[0]]) <= 0):
-        raise MeasureError(f"{path} time does not increase")
-    return table
+GENERATOR = "xdut."
 
 
 def crossings(time, value, level):
@@ -88,8 +68,8 @@ def low_pulses(time, value, level, begin, end):
 
 
 def events(time, table, level, begin, end):
-    """First and last phase edge of each event, an event starting at each toggle of s0."""
-    starts, _ = edges(time, table["v(xdut.s0)"], level, begin, end)
+    """First and last phase edge of each event, an event starting at each change of s0."""
+    starts, _ = edges(time, table["xdut.s0"], level, begin, end)
     if starts.size == 0:
         raise MeasureError("no event in the window")
     bounds = list(starts) + [end]
@@ -97,7 +77,7 @@ def events(time, table, level, begin, end):
     for index, start in enumerate(starts):
         moments = []
         for phase in PHASES:
-            moment, _ = edges(time, table[f"v({phase})"], level, start, bounds[index + 1])
+            moment, _ = edges(time, table[phase], level, start, bounds[index + 1])
             moments.extend(moment)
         if not moments:
             raise MeasureError(f"event at {start:g} s moves no phase")
@@ -120,40 +100,49 @@ def delays(time, source, target, level, begin, end):
     return np.array(rise), np.array(fall)
 
 
-def figures(table, begin, end, rest_times, idle):
-    time = table["time"] if "time" in table else next(iter(table.values()))
-    missing = [name for name in COLUMNS if name not in table]
+def supply_charge(time, current, begin, end):
+    """Charge drawn from the supply between two times; ngspice gives a source's current as negative."""
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 2:
+        raise MeasureError(f"too few points between {begin:g} s and {end:g} s")
+    return -float(np.trapezoid(current[inside], time[inside])), time[inside][-1] - time[inside][0]
+
+
+def figures(table, begin, end, rest_times, idle, quiet):
+    missing = [name for name in ["time"] + SIGNALS if name not in table]
     if missing:
-        raise MeasureError(f"columns missing: {', '.join(missing)}")
-    vdd = float(np.median(table["v(vdd_dut)"]))
+        raise MeasureError(f"signals missing: {', '.join(missing)}")
+    time = table["time"]
+    vdd = float(np.median(table["vdd_dut"]))
     if not vdd > 0:
-        raise MeasureError("supply column is not positive")
+        raise MeasureError("supply is not positive")
     level = vdd / 2
     result = {}
 
-    rise, fall = delays(time, table["v(xdut.s0)"], table["v(xdut.s1)"], level, begin, end)
+    rise, fall = delays(time, table["xdut.s0"], table["xdut.s1"], level, begin, end)
     result["delay_ns"] = 1e9 * float(np.mean(np.concatenate([rise, fall])))
     result["delay_rise_ns"] = 1e9 * float(np.mean(rise))
     result["delay_fall_ns"] = 1e9 * float(np.mean(fall))
 
     starts, found = events(time, table, level, begin, end)
-    clock, _ = crossings(time, table["v(clk_hv)"], level)
+    toggles = np.sort(np.concatenate([crossings(time, table[name], level)[0]
+                                      for name in ("toggle0_hv", "toggle1_hv")]))
     launches = []
     for first, _last in found:
-        before = clock[clock < first]
+        before = toggles[toggles < first]
         if before.size == 0:
-            raise MeasureError(f"event at {first:g} s has no clock edge before it")
+            raise MeasureError(f"event at {first:g} s has no toggle before it")
         launches.append(first - before[-1])
     result["launch_ns"] = 1e9 * min(launches)
     result["launch_max_ns"] = 1e9 * max(launches)
     result["event_ns"] = 1e9 * max(last - first for first, last in found)
 
-    p1, p2, p3, p4 = (table[f"v(p{index})"] for index in (1, 2, 3, 4))
+    p1, p2, p3, p4 = (table[f"p{index}"] for index in (1, 2, 3, 4))
     result["gate_gap_ns"] = 1e9 * min(lead_time(time, p3, p4, level, begin, end),
                                       lead_time(time, p4, p3, level, begin, end))
     result["plate_overlap_ns"] = 1e9 * min(lead_time(time, p1, p2, level, begin, end),
                                            lead_time(time, p2, p1, level, begin, end))
-    strobes = np.concatenate([low_pulses(time, table[f"v({phase})"], level, begin, end) for phase in ("p5", "p6")])
+    strobes = np.concatenate([low_pulses(time, table[phase], level, begin, end) for phase in ("p5", "p6")])
     if strobes.size == 0:
         raise MeasureError("no reset strobe in the window")
     result["strobe_ns"] = 1e9 * float(strobes.min())
@@ -165,35 +154,59 @@ def figures(table, begin, end, rest_times, idle):
         if not time[0] <= moment <= time[-1]:
             raise MeasureError(f"rest time {moment:g} s is outside the run")
         for phase, rail in REST.items():
-            value = np.interp(moment, time, table[f"v({phase})"])
-            if abs(value - rail * vdd) > 0.05:
+            if abs(np.interp(moment, time, table[phase]) - rail * vdd) > 0.05:
                 rest_ok = 0
     result["rest_ok"] = rest_ok
+    result["quiet_edges"] = sum(len(edges(time, table[name], level, *quiet)[0]) for name in ["xdut.s0"] + PHASES)
 
-    inside = (time >= idle[0]) & (time <= idle[1])
-    if inside.sum() < 2:
-        raise MeasureError("idle window has too few points")
-    charge = np.trapezoid(table["vdut#branch"][inside], time[inside])
-    result["idd_ua"] = -1e6 * charge / (time[inside][-1] - time[inside][0])
+    idle_charge, idle_span = supply_charge(time, table["i(vdut)"], *idle)
+    idle_current = idle_charge / idle_span
+    result["idd_ua"] = 1e6 * idle_current
+    charge, span = supply_charge(time, table["i(vdut)"], begin, end)
+    result["charge_pc"] = 1e12 * (charge - idle_current * span) / len(starts)
     return result
+
+
+def largest_pair(devices, names, data, settle):
+    """(volts, device, pair) over every transistor of the generator, from `settle` to the end."""
+    mine = [device for device in devices if device[0].startswith(GENERATOR)]
+    if not mine:
+        raise MeasureError("the deck holds no generator transistor")
+    time = np.asarray(data[:, 0])
+    first = int(np.searchsorted(time, settle))
+    if first >= len(time) - 1:
+        raise MeasureError(f"the run ends before {settle:g} s")
+    volts, device, pair = worst_pairs(mine, names, data, {"run": (first, len(time))})["run"]
+    return volts, device, pair, len(mine)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--table", default="phase_gen.txt")
+    parser.add_argument("--raw", default="phase_gen.raw")
     parser.add_argument("--window", nargs=2, type=float, required=True, metavar=("BEGIN", "END"))
     parser.add_argument("--rest", nargs="+", type=float, required=True)
     parser.add_argument("--idle", nargs=2, type=float, required=True, metavar=("BEGIN", "END"))
+    parser.add_argument("--quiet", nargs=2, type=float, required=True, metavar=("BEGIN", "END"),
+                        help="disabled with the toggles moving, where nothing may switch")
+    parser.add_argument("--settle", type=float, required=True, help="pairs are judged from here on")
     args = parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        table = read_table(folder / args.table)
-        result = figures(table, args.window[0], args.window[1], args.rest, args.idle)
-    except MeasureError as error:
+        names, data = read(folder / args.raw)
+        if names[0] != "time":
+            raise MeasureError("the raw file's scale is not time")
+        table = {name: np.asarray(data[:, index]) for index, name in enumerate(names)}
+        result = figures(table, args.window[0], args.window[1], args.rest, args.idle, args.quiet)
+        devices = transistors_of_files([folder / "run.sp", folder / "cells.spice"])
+        volts, device, pair, count = largest_pair(devices, names, data, args.settle)
+    except (MeasureError, NetlistError, RawError) as error:
         print(f"phase_gen_measure: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    print(f"transistors = {count}")
+    print(f"vpair_max_v = {volts:.4f}")
+    print(f"largest pair {pair} of {device}")
     return 0
 
 

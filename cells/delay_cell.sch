@@ -9,10 +9,11 @@ T {each edge is delayed by one starved discharge at 1 uA, with no regenerative n
 T {each ramp is read by a PMOS alone; the reader's NMOS takes the ramp's own precharge signal,} 0 -90 0 0 0.25 0.25 {}
 T {so no current flows from vdd to ground while a ramp crosses} 0 -70 0 0 0.25 0.25 {}
 C {ipin.sym} -300 100 0 0 {name=p0 lab=in}
-C {opin.sym} -300 130 0 0 {name=p1 lab=out}
-C {ipin.sym} -300 160 0 0 {name=p2 lab=nbias}
-C {iopin.sym} -300 190 0 0 {name=p3 lab=vdd}
-C {iopin.sym} -300 220 0 0 {name=p4 lab=vss}
+C {opin.sym} -300 130 0 0 {name=p1 lab=in_b}
+C {opin.sym} -300 160 0 0 {name=p2 lab=out}
+C {ipin.sym} -300 190 0 0 {name=p3 lab=nbias}
+C {iopin.sym} -300 220 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 250 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 180 0 0 {name=M1
 l=0.45u
 w=0.6u
@@ -25,10 +26,10 @@ C {lab_pin.sym} -20 180 0 0 {name=l_M1_g lab=in}
 C {lab_pin.sym} 20 150 0 1 {name=l_M1_s lab=vdd}
 C {lab_pin.sym} 20 180 0 1 {name=l_M1_b lab=vdd}
 T {l=0.45u w=0.6u ng=1 m=1
-sharp edge for the first ramp} -60 225 0 0 0.2 0.2 {}
+sharp edge for the first ramp; in_b also serves the phase logic as the input's complement} -60 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 180 0 0 {name=M2
 l=0.45u
-w=0.3u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -37,8 +38,8 @@ C {lab_pin.sym} 440 150 0 1 {name=l_M2_d lab=in_b}
 C {lab_pin.sym} 400 180 0 0 {name=l_M2_g lab=in}
 C {lab_pin.sym} 440 210 0 1 {name=l_M2_s lab=vss}
 C {lab_pin.sym} 440 180 0 1 {name=l_M2_b lab=vss}
-T {l=0.45u w=0.3u ng=1 m=1
-minimum hv device} 360 225 0 0 0.2 0.2 {}
+T {l=0.45u w=0.6u ng=1 m=1
+fast falling edge, so the precharge starts before the reader kicks the first ramp below vss} 360 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 180 0 0 {name=M3
 l=0.45u
 w=0.3u
@@ -81,13 +82,13 @@ one unit, 1 uA sets the ramp} 1620 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 180 0 0 {name=C1
 model=cap_cmim
 w=1.2e-6
-l=1.2e-6
+l=1.3e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 150 0 0 {name=l_C1_c0 lab=ramp_a}
 C {lab_pin.sym} 2100 210 0 0 {name=l_C1_c1 lab=vss}
-T {w=1.2e-6 l=1.2e-6 m=1
-2.2 fF, with the reader gate sets a 4 ns delay at 1 uA} 2040 225 0 0 0.2 0.2 {}
+T {w=1.2e-6 l=1.3e-6 m=1
+2.3 fF, with the reader gate sets a 4 ns delay at 1 uA} 2040 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M6
 l=0.45u
 w=1.2u
@@ -103,7 +104,7 @@ T {l=0.45u w=1.2u ng=1 m=1
 reads the ramp at a PMOS threshold below vdd} -60 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 440 0 0 {name=M7
 l=0.45u
-w=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -112,8 +113,8 @@ C {lab_pin.sym} 440 410 0 1 {name=l_M7_d lab=read_a}
 C {lab_pin.sym} 400 440 0 0 {name=l_M7_g lab=in}
 C {lab_pin.sym} 440 470 0 1 {name=l_M7_s lab=vss}
 C {lab_pin.sym} 440 440 0 1 {name=l_M7_b lab=vss}
-T {l=0.45u w=0.45u ng=1 m=1
-off before the ramp starts, so no crowbar current} 360 485 0 0 0.2 0.2 {}
+T {l=0.45u w=0.3u ng=1 m=1
+off before the ramp starts, so no crowbar current; minimum width kicks read_a least below vss} 360 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 440 0 0 {name=M8
 l=0.45u
 w=0.6u
@@ -181,14 +182,14 @@ T {l=4u w=1u ng=1 m=1
 one unit, 1 uA sets the ramp} -60 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 700 0 0 {name=C2
 model=cap_cmim
-w=1.2e-6
-l=1.2e-6
+w=1.14e-6
+l=1.14e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 420 670 0 0 {name=l_C2_c0 lab=ramp_b}
 C {lab_pin.sym} 420 730 0 0 {name=l_C2_c1 lab=vss}
-T {w=1.2e-6 l=1.2e-6 m=1
-2.2 fF, same as the first ramp} 360 745 0 0 0.2 0.2 {}
+T {w=1.14e-6 l=1.14e-6 m=1
+2.0 fF, smallest MIM; the second ramp is read by a loaded output, so it is the smaller} 360 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 700 0 0 {name=M13
 l=0.45u
 w=1.2u
@@ -201,10 +202,10 @@ C {lab_pin.sym} 820 700 0 0 {name=l_M13_g lab=ramp_b}
 C {lab_pin.sym} 860 670 0 1 {name=l_M13_s lab=vdd}
 C {lab_pin.sym} 860 700 0 1 {name=l_M13_b lab=vdd}
 T {l=0.45u w=1.2u ng=1 m=1
-drives a delay cell and two gates} 780 745 0 0 0.2 0.2 {}
+drives a delay cell and two pass gates} 780 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 700 0 0 {name=M14
 l=0.45u
-w=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -213,8 +214,8 @@ C {lab_pin.sym} 1280 670 0 1 {name=l_M14_d lab=out}
 C {lab_pin.sym} 1240 700 0 0 {name=l_M14_g lab=read_a}
 C {lab_pin.sym} 1280 730 0 1 {name=l_M14_s lab=vss}
 C {lab_pin.sym} 1280 700 0 1 {name=l_M14_b lab=vss}
-T {l=0.45u w=0.45u ng=1 m=1
-off before the second ramp starts, so no crowbar current} 1200 745 0 0 0.2 0.2 {}
+T {l=0.45u w=0.3u ng=1 m=1
+off before the second ramp starts, so no crowbar current; minimum width kicks out least below vss} 1200 745 0 0 0.2 0.2 {}
 C {capa.sym} 1680 700 0 0 {name=CW1
 m=1
 value=2f

@@ -14,14 +14,17 @@ L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
 T {in} -55 -10 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=out dir=out}
-T {out} -55 10 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=in_b dir=out}
+T {in_b} -55 10 0 0 0.2 0.2 {}
 L 7 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=nbias dir=in}
-T {nbias} -55 30 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=out dir=out}
+T {out} -55 30 0 0 0.2 0.2 {}
 L 7 80 0 60 0 {}
-B 5 77.5 -2.5 82.5 2.5 {name=vdd dir=inout}
-T {vdd} 55 -10 0 1 0.2 0.2 {}
+B 5 77.5 -2.5 82.5 2.5 {name=nbias dir=in}
+T {nbias} 55 -10 0 1 0.2 0.2 {}
 L 7 80 20 60 20 {}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
-T {vss} 55 10 0 1 0.2 0.2 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+T {vdd} 55 10 0 1 0.2 0.2 {}
+L 7 80 40 60 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+T {vss} 55 30 0 1 0.2 0.2 {}

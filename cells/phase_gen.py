@@ -1,66 +1,66 @@
 from schematic import Cell
 
 cell = Cell("phase_gen", [
-    ("clk_hv", "in"), ("grant0_hv", "in"), ("grant1_hv", "in"), ("en_hv", "in"), ("nbias", "in"),
+    ("toggle0_hv", "in"), ("toggle1_hv", "in"), ("en_hv", "in"), ("nbias", "in"),
     ("p1", "out"), ("p2", "out"), ("p3", "out"), ("p4", "out"), ("p5", "out"), ("p6", "out"),
     ("vdd", "inout"), ("vss", "inout")])
+cell.note("an event starts at every change of s0 = en_hv and (toggle0_hv xor toggle1_hv);")
+cell.note("the delay chain runs from s0 alone, so an event that has started always completes")
 supply = {"vdd": "vdd", "vss": "vss"}
 
 
-def delay(name, source, target, why):
-    cell.inst(name, "delay_cell", {"in": source, "out": target, "nbias": "nbias", **supply}, why)
+def inverter(name, source, target, why):
+    cell.inst(name, "pg_inv", {"in": source, "out": target, **supply}, why)
 
 
-def gate(name, kind, inputs, target, why):
-    pins = dict(zip(("a", "b") if len(inputs) == 2 else ("in",), inputs))
-    cell.inst(name, kind, {**pins, "out": target, **supply}, why)
+def delay(name, source, source_b, target, why):
+    cell.inst(name, "delay_cell", {"in": source, "in_b": source_b, "out": target, "nbias": "nbias", **supply}, why)
 
 
-# launch clock
-delay("XD1", "clk_hv", "clk_d", "launch delay, 4 ns for the grants to settle through the controller and level shifters")
-gate("XI1", "pg_inv", ["clk_d"], "clk_d_b", "falling edge flop clock")
+def passed(name, select, select_b, data, target, why):
+    cell.inst(name, "pg_pass", {"sel": select, "sel_b": select_b, "data": data, "out": target, **supply}, why)
 
-# rising edge flop, holds the other flop's value while disabled
-gate("XI2", "pg_inv", ["en_hv"], "en_b", "mux select")
-gate("XN1", "pg_nand2", ["en_hv", "grant0_hv"], "rise_grant_b", "granted toggle")
-gate("XN2", "pg_nand2", ["en_b", "s0"], "rise_rest_b", "toggle back to rest")
-gate("XN3", "pg_nand2", ["rise_grant_b", "rise_rest_b"], "rise_toggle", "mux output")
-gate("XX1", "pg_xor2", ["rise_q", "rise_toggle"], "rise_next", "toggle")
-cell.inst("XF1", "pg_dff", {"d": "rise_next", "clk": "clk_d", "q": "rise_q", **supply}, "event after a rising edge")
 
-# falling edge flop, holds while disabled
-gate("XN4", "pg_nand2", ["en_hv", "grant1_hv"], "fall_grant_b", "granted toggle")
-gate("XI3", "pg_inv", ["fall_grant_b"], "fall_toggle", "granted toggle")
-gate("XX2", "pg_xor2", ["fall_q", "fall_toggle"], "fall_next", "toggle")
-cell.inst("XF2", "pg_dff", {"d": "fall_next", "clk": "clk_d_b", "q": "fall_q", **supply}, "event after a falling edge")
+def driver(name, source, target, why):
+    cell.inst(name, "pg_drv", {"in": source, "out": target, **supply}, why)
 
-# side bit and its delayed copies
-gate("XX3", "pg_xor2", ["rise_q", "fall_q"], "s0", "side bit, toggles once per event")
-for index in range(1, 6):
-    delay(f"XD{index + 1}", f"s{index - 1}", f"s{index}", f"side bit delayed {index} times")
 
-# boosted gates
-gate("XR1", "pg_nor2", ["s0", "s5"], "gate_a_b", "side a gate off first, on last")
-gate("XO3", "pg_drv", ["gate_a_b"], "p3", "side a gate")
-gate("XN5", "pg_nand2", ["s0", "s5"], "gate_b_n", "side b gate off first, on last")
-gate("XI4", "pg_inv", ["gate_b_n"], "gate_b_b", "side b gate")
-gate("XO4", "pg_drv", ["gate_b_b"], "p4", "side b gate")
+# side bit
+inverter("XI1", "toggle0_hv", "toggle0_b", "toggle complement for the exclusive or")
+inverter("XI2", "toggle1_hv", "toggle1_b", "select complement")
+cell.inst("XM1", "pg_mux", {"sel": "toggle1_hv", "sel_b": "toggle1_b", "zero": "toggle0_hv", "one": "toggle0_b",
+                            "out": "parity", **supply}, "toggle0 xor toggle1")
+inverter("XI3", "en_hv", "en_b", "enable complement")
+passed("XP1", "en_hv", "en_b", "parity", "side", "side bit held at 0 while disabled")
+inverter("XI4", "side", "side_b", "buffers the side bit after two transmission gates")
+inverter("XI5", "side_b", "s0", "side bit for the delay chain and the gate phases")
+
+# delayed copies, each cell also returns the complement of its input
+delay("XD1", "s0", "s0_b", "s1", "side bit delayed once")
+delay("XD2", "s1", "s1_b", "s2", "side bit delayed twice")
+delay("XD3", "s2", "s2_b", "s3", "side bit delayed three times")
+delay("XD4", "s3", "s3_b", "s4", "side bit delayed four times")
+delay("XD5", "s4", "s4_b", "s5", "side bit delayed five times")
+inverter("XI6", "s5", "s5_b", "complement of the last copy")
+
+# boosted gates, off first and on last
+passed("XP2", "s0_b", "s0", "s5_b", "gate_a_b", "not (s0 or s5)")
+driver("XO3", "gate_a_b", "p3", "side a gate")
+passed("XP3", "s0", "s0_b", "s5", "gate_b_b", "s0 and s5")
+driver("XO4", "gate_b_b", "p4", "side b gate")
 
 # bottom plates, the rising one leads
-gate("XR2", "pg_nor2", ["s1", "s2"], "plate_a_b", "side a plate rises early, falls late")
-gate("XO1", "pg_drv", ["plate_a_b"], "p1", "side a plate")
-gate("XN6", "pg_nand2", ["s1", "s2"], "plate_b_n", "side b plate rises early, falls late")
-gate("XI5", "pg_inv", ["plate_b_n"], "plate_b_b", "side b plate")
-gate("XO2", "pg_drv", ["plate_b_b"], "p2", "side b plate")
+passed("XP4", "s1_b", "s1", "s2_b", "plate_a_b", "not (s1 or s2)")
+driver("XO1", "plate_a_b", "p1", "side a plate")
+passed("XP5", "s1", "s1_b", "s2", "plate_b_b", "s1 and s2")
+driver("XO2", "plate_b_b", "p2", "side b plate")
 
 # reset strobes, one delay wide
-gate("XI6", "pg_inv", ["s4"], "s4_b", "strobe edge")
-gate("XR3", "pg_nor2", ["s3", "s4_b"], "reset_a", "side a strobe while s falls")
-gate("XO5", "pg_drv", ["reset_a"], "p5", "side a strobe")
-gate("XI7", "pg_inv", ["s3"], "s3_b", "strobe edge")
-gate("XR4", "pg_nor2", ["s3_b", "s4"], "reset_b", "side b strobe while s rises")
-gate("XO6", "pg_drv", ["reset_b"], "p6", "side b strobe")
+passed("XP6", "s3_b", "s3", "s4", "reset_a", "side a strobe while s falls: s4 and not s3")
+driver("XO5", "reset_a", "p5", "side a strobe")
+passed("XP7", "s3", "s3_b", "s4_b", "reset_b", "side b strobe while s rises: s3 and not s4")
+driver("XO6", "reset_b", "p6", "side b strobe")
 
 # wire estimates
-for net in ["clk_d", "clk_d_b", "s0", "s1", "s2", "s3", "s4", "s5"]:
-    cell.wire(f"C{net}", net, "vss", "2f", "estimated wire load, fanout of three")
+for net in ["side_b", "s0", "s0_b", "s1", "s1_b", "s2", "s2_b", "s3", "s3_b", "s4", "s4_b", "s5", "s5_b"]:
+    cell.wire(f"C{net}", net, "vss", "2f", "estimated wire load, fanout of two to three")

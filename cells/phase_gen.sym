@@ -7,30 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
+B 4 -60 -20 60 120 {}
 T {phase_gen} -55 -40 0 0 0.3 0.3 {}
 T {@name} -55 -60 0 0 0.25 0.25 {}
 L 7 -80 0 -60 0 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=clk_hv dir=in}
-T {clk_hv} -55 -10 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=toggle0_hv dir=in}
+T {toggle0_hv} -55 -10 0 0 0.2 0.2 {}
 L 7 -80 20 -60 20 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=grant0_hv dir=in}
-T {grant0_hv} -55 10 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=toggle1_hv dir=in}
+T {toggle1_hv} -55 10 0 0 0.2 0.2 {}
 L 7 -80 40 -60 40 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=grant1_hv dir=in}
-T {grant1_hv} -55 30 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=en_hv dir=in}
+T {en_hv} -55 30 0 0 0.2 0.2 {}
 L 7 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=en_hv dir=in}
-T {en_hv} -55 50 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=nbias dir=in}
+T {nbias} -55 50 0 0 0.2 0.2 {}
 L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=nbias dir=in}
-T {nbias} -55 70 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=p1 dir=out}
+T {p1} -55 70 0 0 0.2 0.2 {}
 L 7 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=p1 dir=out}
-T {p1} -55 90 0 0 0.2 0.2 {}
-L 7 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=p2 dir=out}
-T {p2} -55 110 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=p2 dir=out}
+T {p2} -55 90 0 0 0.2 0.2 {}
 L 7 80 0 60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=p3 dir=out}
 T {p3} 55 -10 0 1 0.2 0.2 {}
