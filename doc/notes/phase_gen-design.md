@@ -20,7 +20,7 @@ phase_gen turns each change of the controller's toggles into one pumping event, 
 
 ## Side bit
 
-The side bit is s0 = en_hv and (toggle0_hv xor toggle1_hv). A transmission-gate multiplexer forms the exclusive OR, a pass gate with a pull-down forces it to 0 while en_hv is low, and two inverters buffer it. Each toggle change starts one event about 0.8 to 1.2 ns later, and an event that has started always completes, because the delay chain runs from s0 alone.
+The side bit is s0 = en_hv and (toggle0_hv xor toggle1_hv). A transmission-gate multiplexer forms the exclusive OR, a pass gate with a pull-down forces it to 0 while en_hv is low, and two inverters buffer it. Each toggle change moves the first phase 0.85 to 1.35 ns later, and an event that has started always completes, because the delay chain runs from s0 alone.
 
 The controller changes toggle0 2 to 4 ns after a rising clock edge and toggle1 2 to 4 ns after a falling edge, never within 40 ns of each other, so one event ends before the next starts. Before it drops en_hv it restores toggle0 = toggle1, which returns s0 to 0 through an ordinary event, and it drops en_hv at least 100 ns after the last toggle. The toggles may then move freely, and nothing in phase_gen switches. An idle clock reaches nothing in phase_gen.
 
