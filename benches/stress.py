@@ -13,6 +13,7 @@ from rawfile import RawError, read
 
 PAIRS = [("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b")]
 SOFT_STEP = 0.4e-6
+FIRST_GRANT = 0.1e-6
 
 
 def worst_pairs(devices, names, data, spans):
@@ -48,11 +49,11 @@ def startup_spans(time, ready, en_sync, threshold, t_on):
     ready_rises = ready_rises[ready_rises > t_on]
     if len(sync_rises) == 0 or len(ready_rises) == 0:
         raise MeasureError("the enable never reached the controller's output, or ready never rose")
-    sync, handover = sync_rises[0], ready_rises[0]
+    start, handover = sync_rises[0] + FIRST_GRANT, ready_rises[0]
     spans = {"first": (row(t_on), row(min(t_on + 0.5e-6, handover)))}
     for step, share in enumerate((25, 50, 75, 100)):
-        begin = sync + step * SOFT_STEP
-        end = handover if share == 100 else min(sync + (step + 1) * SOFT_STEP, handover)
+        begin = start + step * SOFT_STEP
+        end = handover if share == 100 else min(start + (step + 1) * SOFT_STEP, handover)
         spans[f"soft{share}"] = (row(begin), row(end))
     spans["regulation"] = (row(handover), len(time))
     spans["max"] = (0, len(time))

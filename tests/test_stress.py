@@ -110,12 +110,13 @@ def test_worst_pair_refuses_missing_node():
 def test_startup_spans_follow_enable_and_handover():
     time = np.linspace(0, 12e-6, 12001)
     en_sync = (time > 1.2e-6).astype(float)
-    ready = (time > 5.5e-6).astype(float)
+    ready = (time > 2.35e-6).astype(float)
     spans, handover = stress.startup_spans(time, ready, en_sync, 0.5, 1e-6)
-    assert handover == pytest.approx(5.5e-6, abs=2e-9)
-    assert time[spans["soft25"][0]] == pytest.approx(1.2e-6, abs=2e-9)
-    assert time[spans["soft50"][0]] == pytest.approx(2.8e-6, abs=2e-9)
-    assert time[spans["soft75"][1]] == pytest.approx(5.5e-6, abs=2e-9)
+    assert handover == pytest.approx(2.35e-6, abs=2e-9)
+    assert time[spans["soft25"][0]] == pytest.approx(1.3e-6, abs=2e-9)
+    assert time[spans["soft50"][0]] == pytest.approx(1.7e-6, abs=2e-9)
+    assert time[spans["soft75"][0]] == pytest.approx(2.1e-6, abs=2e-9)
+    assert time[spans["soft75"][1]] == pytest.approx(2.35e-6, abs=2e-9)
     assert spans["soft100"][1] <= spans["soft100"][0]
     assert spans["regulation"][1] == len(time)
 
