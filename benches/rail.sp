@@ -17,9 +17,15 @@ cplate_a bp_a 0 6p
 cplate_b bp_b 0 6p
 iload vpump 0 {iload}
 
+* pump events of 10 pC drawn in 10 ns, every 100 ns from 0.1 us and every 50 ns from 1.05 us
+.param ievent=0
+ievent_a vpump 0 dc 0 pulse(0 {ievent} 100n 1n 1n 9n 100n)
+ievent_b vpump 0 dc 0 pulse(0 {ievent} 1050n 1n 1n 9n 100n)
+
 .control
 set num_threads=1
 let pm_worst = 999
+let lag_worst = 0
 foreach level 0 0.6 1.2
   alterparam vfbdc = $level
   foreach load 1e-6 40e-6 150e-6 600e-6
@@ -33,6 +39,10 @@ foreach level 0 0.6 1.2
     end
     if $level = 1.2
       set vpump_regulation = "$&vpump_dc"
+      if $load = 1e-6
+        let idd_rail = -i(vsupply) - 2e-6
+        set idd_rail_ua = "$&idd_rail"
+      end
     end
     ac dec 40 100 1G
     let loop = -v(vpump)/v(vsense)
@@ -49,7 +59,35 @@ foreach level 0 0.6 1.2
 end
 let phase_margin_deg = pm_worst
 print phase_margin_deg
+
+* pulsed load, mean over whole periods in the last 0.4 us of each spacing
+alterparam iload = 1e-6
+alterparam ievent = 1e-3
+foreach level 0 0.6 1.2
+  alterparam vfbdc = $level
+  reset
+  tran 0.5n 2u
+  let target = v(vref) + v(vfb)
+  meas tran vpump_100 avg v(vpump) from=0.65u to=1.05u
+  meas tran target_100 avg target from=0.65u to=1.05u
+  meas tran vpump_50 avg v(vpump) from=1.6u to=2u
+  meas tran target_50 avg target from=1.6u to=2u
+  let lag_100 = target_100 - vpump_100
+  let lag_50 = target_50 - vpump_50
+  echo "vfb $level V: lag $&lag_100 V with an event every 100 ns, $&lag_50 V every 50 ns"
+  if abs(lag_100) > abs(lag_worst)
+    let lag_worst = lag_100
+  end
+  if abs(lag_50) > abs(lag_worst)
+    let lag_worst = lag_50
+  end
+end
+let vpump_lag_v = lag_worst
+print vpump_lag_v
 echo "vpump_start_v = $vpump_start"
 echo "vpump_regulation_v = $vpump_regulation"
+* supply current less the load and the bias source, both 1 uA
+let idd_rail_ua = $idd_rail_ua * 1e6
+print idd_rail_ua
 .endc
 .end

@@ -11,24 +11,26 @@ cell.rhigh("R2", "vhalf", "vss", w=0.5, l=406, why="equal half, ratio 0.5")
 
 cell.nmos("MB1", d="pbias", g="nbias", s="vss", b="vss", w=1, l=4, why="unit, 1 uA into the tail mirror")
 cell.pmos("MB2", d="pbias", g="pbias", s="vdd", b="vdd", w=2, l=2, why="tail mirror master")
-cell.pmos("MT1", d="tail1", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
-cell.pmos("MT2", d="tail2", g="pbias", s="vdd", b="vdd", w=1, l=2, why="half width, 0.5 uA tail")
+cell.pmos("MT1", d="tail1", g="pbias", s="vdd", b="vdd", w=4, l=2, why="twice the master, 2 uA tail for the loop gain bandwidth under the pump load")
+cell.pmos("MT2", d="tail2", g="pbias", s="vdd", b="vdd", w=4, l=2, why="twice the master, 2 uA tail")
 
 cell.pmos("MA", d="na", g="vref", s="tail1", b="tail1", w=1, l=20,
-          why="long PMOS pair, gm near 1 uS and a linear range near 0.8 V, takes inputs down to 0 V")
+          why="long PMOS pair, gm near 2 uS at 1 uA and a wide linear range, takes inputs down to 0 V")
 cell.pmos("MB", d="nb", g="vhalf", s="tail1", b="tail1", w=1, l=20, why="pair with vref")
 cell.pmos("MC", d="na", g="vfb", s="tail2", b="tail2", w=1, l=20, why="pair with vfb, which starts at 0 V")
 cell.pmos("MD", d="nb", g="vhalf", s="tail2", b="tail2", w=1, l=20, why="pair with vfb")
 
 cell.nmos("MNA", d="na", g="na", s="vss", b="vss", w=1, l=4, why="sum of the reference sides")
 cell.nmos("MNB", d="nb", g="nb", s="vss", b="vss", w=1, l=4, why="sum of the feedback sides")
-cell.nmos("MNB2", d="gate", g="nb", s="vss", b="vss", w=1, l=4, why="sinks the feedback sum from the gate")
-cell.nmos("MNA2", d="up", g="na", s="vss", b="vss", w=1, l=4, why="reference sum to the PMOS mirror")
+cell.nmos("MNB2", d="gate", g="nb", s="vss", b="vss", w=0.5, l=4,
+          why="sinks half the feedback sum from the gate, so the gate stage draws 1 uA and C1 halves with it")
+cell.nmos("MNA2", d="up", g="na", s="vss", b="vss", w=0.5, l=4, why="half the reference sum to the PMOS mirror")
 cell.pmos("MP1", d="up", g="up", s="vdd", b="vdd", w=2, l=2, why="mirror, long for gain")
 cell.pmos("MP2", d="gate", g="up", s="vdd", b="vdd", w=2, l=2, why="sources the reference sum into the gate")
 
 cell.pmos("M6", d="vpump", g="gate", s="vdd", b="vdd", w=60, l=0.45, ng=6,
           why="pass device, 600 uA of start-up current at 0.6 V dropout, slow_cold")
-cell.mim("C1", "gate", "vpump", w=36, l=36, why="2 pF Miller capacitor, unity gain near 60 kHz")
+cell.mim("C1", "gate", "vpump", w=28, l=28,
+         why="1.2 pF Miller capacitor, unity gain 60 to 140 kHz, the same as 2.3 pF with the full gate current")
 cell.mim("C2", "vpump", "vss", w=163, l=163, why="40 pF reservoir, an event dips the rail by about 0.2 V")
 cell.wire("C3", "gate", "vss", "20f", why="estimated gate wiring")

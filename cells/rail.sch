@@ -69,7 +69,7 @@ T {l=2u w=2u ng=1 m=1
 tail mirror master} 1200 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 180 0 0 {name=MT1
 l=2u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -78,11 +78,11 @@ C {lab_pin.sym} 1700 210 0 1 {name=l_MT1_d lab=tail1}
 C {lab_pin.sym} 1660 180 0 0 {name=l_MT1_g lab=pbias}
 C {lab_pin.sym} 1700 150 0 1 {name=l_MT1_s lab=vdd}
 C {lab_pin.sym} 1700 180 0 1 {name=l_MT1_b lab=vdd}
-T {l=2u w=1u ng=1 m=1
-half width, 0.5 uA tail} 1620 225 0 0 0.2 0.2 {}
+T {l=2u w=4u ng=1 m=1
+twice the master, 2 uA tail for the loop gain bandwidth under the pump load} 1620 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 180 0 0 {name=MT2
 l=2u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -91,8 +91,8 @@ C {lab_pin.sym} 2120 210 0 1 {name=l_MT2_d lab=tail2}
 C {lab_pin.sym} 2080 180 0 0 {name=l_MT2_g lab=pbias}
 C {lab_pin.sym} 2120 150 0 1 {name=l_MT2_s lab=vdd}
 C {lab_pin.sym} 2120 180 0 1 {name=l_MT2_b lab=vdd}
-T {l=2u w=1u ng=1 m=1
-half width, 0.5 uA tail} 2040 225 0 0 0.2 0.2 {}
+T {l=2u w=4u ng=1 m=1
+twice the master, 2 uA tail} 2040 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MA
 l=20u
 w=1u
@@ -105,7 +105,7 @@ C {lab_pin.sym} -20 440 0 0 {name=l_MA_g lab=vref}
 C {lab_pin.sym} 20 410 0 1 {name=l_MA_s lab=tail1}
 C {lab_pin.sym} 20 440 0 1 {name=l_MA_b lab=tail1}
 T {l=20u w=1u ng=1 m=1
-long PMOS pair, gm near 1 uS and a linear range near 0.8 V, takes inputs down to 0 V} -60 485 0 0 0.2 0.2 {}
+long PMOS pair, gm near 2 uS at 1 uA and a wide linear range, takes inputs down to 0 V} -60 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 440 0 0 {name=MB
 l=20u
 w=1u
@@ -173,7 +173,7 @@ T {l=4u w=1u ng=1 m=1
 sum of the feedback sides} 2040 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 700 0 0 {name=MNB2
 l=4u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -182,11 +182,11 @@ C {lab_pin.sym} 20 670 0 1 {name=l_MNB2_d lab=gate}
 C {lab_pin.sym} -20 700 0 0 {name=l_MNB2_g lab=nb}
 C {lab_pin.sym} 20 730 0 1 {name=l_MNB2_s lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l_MNB2_b lab=vss}
-T {l=4u w=1u ng=1 m=1
-sinks the feedback sum from the gate} -60 745 0 0 0.2 0.2 {}
+T {l=4u w=0.5u ng=1 m=1
+sinks half the feedback sum from the gate, so the gate stage draws 1 uA and C1 halves with it} -60 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 700 0 0 {name=MNA2
 l=4u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -195,8 +195,8 @@ C {lab_pin.sym} 440 670 0 1 {name=l_MNA2_d lab=up}
 C {lab_pin.sym} 400 700 0 0 {name=l_MNA2_g lab=na}
 C {lab_pin.sym} 440 730 0 1 {name=l_MNA2_s lab=vss}
 C {lab_pin.sym} 440 700 0 1 {name=l_MNA2_b lab=vss}
-T {l=4u w=1u ng=1 m=1
-reference sum to the PMOS mirror} 360 745 0 0 0.2 0.2 {}
+T {l=4u w=0.5u ng=1 m=1
+half the reference sum to the PMOS mirror} 360 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 700 0 0 {name=MP1
 l=2u
 w=2u
@@ -238,14 +238,14 @@ T {l=0.45u w=60u ng=6 m=1
 pass device, 600 uA of start-up current at 0.6 V dropout, slow_cold} 1620 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 700 0 0 {name=C1
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 670 0 0 {name=l_C1_c0 lab=gate}
 C {lab_pin.sym} 2100 730 0 0 {name=l_C1_c1 lab=vpump}
-T {w=36e-6 l=36e-6 m=1
-2 pF Miller capacitor, unity gain near 60 kHz} 2040 745 0 0 0.2 0.2 {}
+T {w=28e-6 l=28e-6 m=1
+1.2 pF Miller capacitor, unity gain 60 to 140 kHz, the same as 2.3 pF with the full gate current} 2040 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 960 0 0 {name=C2
 model=cap_cmim
 w=163e-6
