@@ -60,13 +60,15 @@ end
 let phase_margin_deg = pm_worst
 print phase_margin_deg
 
-* pulsed load, mean over whole periods in the last 0.4 us of each spacing
+* pulsed load, mean over whole periods in the last 0.4 us of each spacing,
+* each run written for the largest terminal pair of the rail's transistors
 alterparam iload = 1e-6
 alterparam ievent = 1e-3
 foreach level 0 0.6 1.2
   alterparam vfbdc = $level
   reset
   tran 0.5n 2u
+  write rail_{$level}.raw
   let target = v(vref) + v(vfb)
   meas tran vpump_100 avg v(vpump) from=0.65u to=1.05u
   meas tran target_100 avg target from=0.65u to=1.05u

@@ -1,33 +1,49 @@
 # Rail under the pulsed load of the pump
 
-The pump draws its charge from vpump in short events, about 10 pC in 10 ns, once every 50 ns at full rate. The rail's Miller capacitor C1 ties the gate of the pass device M6 to vpump, so a step of the mean load from near zero to 200 uA is first met by a dip of vpump equal to the rise of M6's source-gate voltage, about 0.37 V at tt. vpump then recovers only as fast as the amplifier recharges C1, with a time constant near 1/(2π·f_unity) of the loop, 1.6 to 4 us for the 40 to 70 kHz of the first rail. The mean stayed 0.25 to 0.32 V under vref + vfb for the whole window of the testbench, and during start-up vpump lagged the rising vfb by a similar amount.
+The pump draws its charge from vpump in short events, about 10 pC in 10 ns, once every 50 ns at full rate. The rail is a PMOS pass device M6 driven by two long PMOS pairs with 2 uA tails, whose drain sums meet in the diode loads MNA and MNB and reach the gate through half-size mirrors (1 uA gate stage). The compensation capacitor C1 (0.6 pF) runs from vpump to na, the diode node of the reference-side sum, instead of to the gate. na is a low impedance (MNA is 8 um wide, about 46 kOhm at tt), so C1 acts as a current buffer: its current is mirrored to the gate at half scale, with the same sign a Miller capacitor would give, but the gate is no longer tied to vpump. This is indirect (Ahuja) compensation through the existing mirror, with no extra bias current.
 
-## Change
+## Why the gate is not tied to vpump
 
-The tail current sources MT1 and MT2 are four times wider, 2 uA each, and the gate stage mirrors (MNA2, MNB2) take half of the pair currents, so the gate stage draws 1 uA. C1 is 1.2 pF, which gives the same unity-gain frequency as 2.3 pF with the whole pair current at the gate. The loop's unity gain rises to 60 to 140 kHz over the corners.
+With C1 from the gate to vpump, a load step could only be met by a dip of vpump equal to the rise of M6's source-gate voltage (about 0.37 V at tt), after which vpump recovered as the amplifier recharged C1, with a time constant near 1.6 us. With C1 returned through na, the gate moves with only its own capacitance to charge, and the dip is smaller by about the ratio of C1's share at the gate (0.3 pF) to the gate capacitance. The feed-forward path through C1 is also gone.
 
-Adaptive tail bias from a sense copy of M6 (a sixtieth) was tried and dropped. The long pairs need a wide linear range, because at vfb = 0 each sits 0.6 V from balance, and with more than about 2 uA a pair the tails leave saturation: vpump fell 70 mV low at 600 uA and the loop gain bandwidth under load rose less than twofold. Equal cap_cmim capacitors across the divider halves and a nulling resistor in series with C1 were also tried. The first changed the lag by 2 mV. The second made the loop unstable at 150 uA and above.
+The output pole rises from gm6/C2 to about (0.3 pF / Cgate) gm6/C2, so the unity gain can be set higher. At tt M6's gate capacitance is 42 fF at 1 uA of load and 70 fF at 600 uA, to which the 20 fF wiring estimate and the drains of MP2 and MNB2 add. The unity gain is gm/C1 in na current, twice that of the Miller connection for the same C1, because the mirror halves the signal and C1's current alike. The binding case is still 1 uA of load, where 2 uA through M6 sets the output pole. Above the buffer pole of na (gm of MNA over C1, near 6 MHz at tt) the loop gain flattens at the ratio of the pair transconductance to MNA's, so MNA and MNB are 8 um wide to hold that plateau near -10 dB.
+
+C4 (0.15 pF) across R1 offsets the gate capacitance of MB and MD at vhalf, which with the 0.6 MOhm of the divider would otherwise cost phase near the unity gain, and gives some phase lead there. It raises the margin at 1 uA of load by 5 to 16 deg.
 
 ## Testbench
 
 The rail testbench runs a transient after its ac sweep. The driver block is the static load, as in the ac sweep, with 1 uA of steady load. A switched current draws 10 pC in 10 ns every 100 ns from 0.1 us and every 50 ns from 1.05 us. The figure vpump_lag_v is the largest difference between the mean of vref + vfb and the mean of vpump over the last 0.4 us of each spacing (0.65 to 1.05 us and 1.6 to 2.0 us), at vfb = 0, 0.6 and 1.2 V. idd_rail_ua is the supply current at vfb = 1.2 V and 1 uA of load, less that load and the 1 uA bias source, so it contains the vpump divider.
 
+Each transient is written to its own raw file (rail_0.raw, rail_0.6.raw, rail_1.2.raw). benches/rail_pairs.py reads them from the run folder and prints the largest voltage between any two terminals of any rail transistor (vpair_max_v) and the device and pair that set it.
+
 ## Results
 
-Schematic, rail testbench, one `signoff sim` a corner.
+Schematic, rail testbench, one `signoff sim` a corner. The earlier figures are those of the Miller-compensated rail with 2 uA tails and a 1.2 pF C1 from the gate to vpump.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase margin, worst of vfb and load (before) | 63.5 deg | 60.6 deg | 67.3 deg |
-| phase margin, worst of vfb and load | 51.8 deg | 47.5 deg | 60.1 deg |
-| vpump_lag_v (before) | 0.272 V | 0.247 V | 0.319 V |
-| vpump_lag_v | 0.194 V | 0.159 V | 0.236 V |
-| idd_rail_ua (before) | 4.15 uA | 3.86 uA | 4.78 uA |
-| idd_rail_ua | 8.07 uA | 6.43 uA | 8.83 uA |
-| vpump at vfb = 0 and 1.2 V, 600 uA | 1.194 and 2.394 V | 1.192 and 2.393 V | 1.193 and 2.392 V |
+| phase margin, worst of vfb and load (earlier) | 51.8 deg | 47.5 deg | 60.1 deg |
+| phase margin, worst of vfb and load | 60.3 deg | 54.2 deg | 71.6 deg |
+| unity gain at 1 uA of load | 290 to 331 kHz | 356 to 393 kHz | 178 to 230 kHz |
+| unity gain at 40 to 600 uA of load | 383 to 415 kHz | 428 to 507 kHz | 301 to 322 kHz |
+| gain margin, worst of vfb and load | 12.1 dB | 9.6 dB | 11.6 dB |
+| vpump_lag_v (earlier) | 0.194 V | 0.159 V | 0.236 V |
+| vpump_lag_v | 0.008 V | 0.010 V | 0.007 V |
+| idd_rail_ua (earlier) | 8.07 uA | 6.43 uA | 8.83 uA |
+| idd_rail_ua | 7.93 uA | 6.24 uA | 8.74 uA |
+| vpump at vfb = 0 and 1.2 V, 600 uA | 1.191 and 2.393 V | 1.190 and 2.392 V | 1.189 and 2.389 V |
+| largest rail pair at vdd = 3.6 V | 3.08 V | 2.94 V | 3.28 V |
 
-The binding margin is at 1 uA of load. At 3.6 V the tt run gives 52.1 deg and 0.191 V. The lag is worst at 100 ns spacing and vfb = 0 at every corner.
+The corner supply is 3.3 V at tt, 3.0 V at slow_cold and 3.6 V at fast_hot. At 3.6 V the tt run gives 62.0 deg and 0.006 V, the slow_cold run 57.5 deg and 0.002 V. The largest pair is drain to source of MNB2 (the gate node to vss) at every corner. The margin binds at 1 uA of load and vfb = 0 or 0.6 V. The gain margin comes from a copy of the testbench that also measures the loop gain where its phase crosses -180 deg, in every case at 600 uA of load.
 
-The lag is under the first rail's but not within 0.1 V of vref + vfb, and the rail adds about 4 uA of supply current. Any Miller-compensated rail recovers from the load step with a time constant of C1 over the amplifier's transconductance, and the margin at 1 uA of load holds the unity gain near 100 kHz, because the output pole there is set by 2 uA through M6 into the 40 pF reservoir. Meeting 0.1 V within the testbench window needs a gate that moves without a matching dip of vpump, for example C1 returned through a current buffer (a cascode node of the amplifier) instead of to the gate, which raises the output pole by about C1 over the gate capacitance. That compensation has not been tried here.
+With the mean now at vref + vfb, the ripple of each event rides around the target, so at vfb = 1.2 V vpump peaks at 2.50 V (tt), 2.52 V (slow_cold) and 2.50 V (fast_hot) just before the spacing changes. Its mean is 2.39 to 2.40 V. A ramp of vfb at 0.12 V/us lags by about slope/(2π f_unity), 64 mV at fast_hot under load.
 
-The planted fault with C1 drawn 10 um square gives 13.6 deg at tt, 4.0 deg at slow_cold and 29.4 deg at fast_hot (rail testbench on a patched copy), so the stability row fails at every corner.
+## Other cuts tried
+
+C1 of 1.2 pF to na gave 76 deg at tt with a unity gain near 200 kHz. C1 of 0.6 pF to na with the narrow mirrors of the earlier rail and no C4 gave 40.4 deg at slow_cold and 1 uA of load. Adding C4 of 0.3 pF raised that to 59.2 deg, but the loop gain at 600 uA then crossed -180 deg at only -4 dB, because the plateau above na's buffer pole was 6 dB higher. Widening MNA and MNB (8 um) and cutting C4 to 0.15 pF brought the gain margin back to 9.6 dB. Without C4 the final circuit gives 50.1, 38.5 and 66.4 deg at tt, slow_cold and fast_hot.
+
+A half-unit tail master (0.5 uA, tails four times its width) saved only 0.07 uA of supply current at tt, so the unit master was kept. Adaptive tail bias from a sense copy of M6, equal capacitors across both divider halves and a nulling resistor in series with a Miller C1 were tried in the earlier round and were not taken up again.
+
+## Planted fault
+
+C1 drawn 10 um square (0.15 pF) gives 23.0 deg at tt, 16.8 deg at slow_cold and 40.7 deg at fast_hot on a patched copy, so the stability row fails at every corner.
