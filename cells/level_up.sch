@@ -40,7 +40,7 @@ T {l=0.45u w=1u ng=1 m=1
 core inverter, drives one pull-down} 360 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 140 0 0 {name=M3
 l=0.45u
-w=3u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -49,11 +49,11 @@ C {lab_pin.sym} 860 110 0 1 {name=l_M3_d lab=node_b}
 C {lab_pin.sym} 820 140 0 0 {name=l_M3_g lab=in}
 C {lab_pin.sym} 860 170 0 1 {name=l_M3_s lab=vss}
 C {lab_pin.sym} 860 140 0 1 {name=l_M3_b lab=vss}
-T {l=0.45u w=3u ng=1 m=1
+T {l=0.45u w=2u ng=1 m=1
 pull-down, wins at 1.08 v and -40 c} 780 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 140 0 0 {name=M4
 l=0.45u
-w=3u
+w=2u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1280 110 0 1 {name=l_M4_d lab=node}
 C {lab_pin.sym} 1240 140 0 0 {name=l_M4_g lab=in_b}
 C {lab_pin.sym} 1280 170 0 1 {name=l_M4_s lab=vss}
 C {lab_pin.sym} 1280 140 0 1 {name=l_M4_b lab=vss}
-T {l=0.45u w=3u ng=1 m=1
+T {l=0.45u w=2u ng=1 m=1
 pull-down, wins at 1.08 v and -40 c} 1200 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 140 0 0 {name=M5
 l=0.5u
@@ -92,7 +92,7 @@ T {l=0.5u w=0.3u ng=1 m=1
 weak pull-up, small gate, little coupling} 2040 185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 0 {name=M7
 l=0.4u
-w=1.5u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -101,11 +101,11 @@ C {lab_pin.sym} 20 430 0 1 {name=l_M7_d lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=l_M7_g lab=node_b}
 C {lab_pin.sym} 20 370 0 1 {name=l_M7_s lab=vdd}
 C {lab_pin.sym} 20 400 0 1 {name=l_M7_b lab=vdd}
-T {l=0.4u w=1.5u ng=1 m=1
-30 ff load within 1 ns} -60 445 0 0 0.2 0.2 {}
+T {l=0.4u w=1.2u ng=1 m=1
+30 ff load within 1.5 ns} -60 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 400 0 0 {name=M8
 l=0.45u
-w=0.7u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -114,11 +114,11 @@ C {lab_pin.sym} 440 370 0 1 {name=l_M8_d lab=out}
 C {lab_pin.sym} 400 400 0 0 {name=l_M8_g lab=node_b}
 C {lab_pin.sym} 440 430 0 1 {name=l_M8_s lab=vss}
 C {lab_pin.sym} 440 400 0 1 {name=l_M8_b lab=vss}
-T {l=0.45u w=0.7u ng=1 m=1
-30 ff load within 1 ns} 360 445 0 0 0.2 0.2 {}
+T {l=0.45u w=0.6u ng=1 m=1
+30 ff load within 1.5 ns} 360 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 400 0 0 {name=M9
 l=0.4u
-w=1.5u
+w=1.2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -127,11 +127,11 @@ C {lab_pin.sym} 860 430 0 1 {name=l_M9_d lab=out_b}
 C {lab_pin.sym} 820 400 0 0 {name=l_M9_g lab=node}
 C {lab_pin.sym} 860 370 0 1 {name=l_M9_s lab=vdd}
 C {lab_pin.sym} 860 400 0 1 {name=l_M9_b lab=vdd}
-T {l=0.4u w=1.5u ng=1 m=1
-30 ff load within 1 ns} 780 445 0 0 0.2 0.2 {}
+T {l=0.4u w=1.2u ng=1 m=1
+30 ff load within 1.5 ns} 780 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 400 0 0 {name=M10
 l=0.45u
-w=0.7u
+w=0.6u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -140,28 +140,28 @@ C {lab_pin.sym} 1280 370 0 1 {name=l_M10_d lab=out_b}
 C {lab_pin.sym} 1240 400 0 0 {name=l_M10_g lab=node}
 C {lab_pin.sym} 1280 430 0 1 {name=l_M10_s lab=vss}
 C {lab_pin.sym} 1280 400 0 1 {name=l_M10_b lab=vss}
-T {l=0.45u w=0.7u ng=1 m=1
-30 ff load within 1 ns} 1200 445 0 0 0.2 0.2 {}
+T {l=0.45u w=0.6u ng=1 m=1
+30 ff load within 1.5 ns} 1200 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 400 0 0 {name=C1
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=1.6e-6
+l=1.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1680 370 0 0 {name=l_C1_c0 lab=node}
-C {lab_pin.sym} 1680 430 0 0 {name=l_C1_c1 lab=vss}
-T {w=2.2e-6 l=2.2e-6 m=1
-holds node against coupling, matched} 1620 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1680 430 0 0 {name=l_C1_c1 lab=in}
+T {w=1.6e-6 l=1.6e-6 m=1
+rising in lifts node while M4 turns off} 1620 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 400 0 0 {name=C2
 model=cap_cmim
-w=2.2e-6
-l=2.2e-6
+w=1.6e-6
+l=1.6e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 2100 370 0 0 {name=l_C2_c0 lab=node_b}
-C {lab_pin.sym} 2100 430 0 0 {name=l_C2_c1 lab=vss}
-T {w=2.2e-6 l=2.2e-6 m=1
-holds node_b against coupling, matched} 2040 445 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 430 0 0 {name=l_C2_c1 lab=in_b}
+T {w=1.6e-6 l=1.6e-6 m=1
+rising in_b lifts node_b while M3 turns off} 2040 445 0 0 0.2 0.2 {}
 C {capa.sym} 0 660 0 0 {name=C3
 m=1
 value=3f
