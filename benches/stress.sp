@@ -7,12 +7,10 @@ vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 pwl(0 0 1u 0 1.0005u {vdd_core})
 .include $ROOT/build/saves/stress.spice
 
-* 6 us, cut for CI's time: the output does not reach regulation within 12 us of the enable yet
-* (signoff/pending), so the run covers the first events and the first three soft-start steps only
 .control
 set num_threads=1
 save v(ready) v(xdut.en_sync)
-tran 1n 6u 0 4n
+tran 1n 14u 0 4n
 write stress.raw
 .endc
 .end
