@@ -1,6 +1,7 @@
-level_up terminal pairs over clock edges, with the light load of a clock input
+level_up terminal pairs over clock edges at a 3.6 V supply, with the light load of a clock input
 
-vsupply vdd 0 {vdd}
+* the stress row's supply at every corner
+vsupply vdd 0 3.6
 vcore vdd_core 0 {vdd_core}
 
 * 10 mhz core clock through a logic source impedance
