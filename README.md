@@ -5,13 +5,13 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 ```
  core domain (vdd_core)          |  pump domain (vdd)
                                  |
- clk ──────┬────────────────────►|─ level_up ─ clk_hv ─┬──────────────────────────► comparator strobe
-           ▼                     |                     ▼
- en ──► ullboost_ctrl ─grant────►|─ level_up ──────► phase_gen ─► driver ─► doubler ─vmid─► doubler ─┬─► vout
+ clk ──────┬────────────────────►|─ level_up ─ clk_hv ───────────────────────────────► comparator strobe
+           ▼                     |
+ en ──► ullboost_ctrl ─toggle───►|─ level_up ──────► phase_gen ─► driver ─► doubler ─vmid─► doubler ─┬─► vout
            ▲    ├─ en_sync──────►|─ level_up ─ en_hv ──┘            │ vpump                 (stage 2) │  100 pF
            │    └─► ready        |                                 rail ◄── vref, vfb                │  10 uA
            └──── cmp_core ◄──────|─ level_down ◄─ comparator ◄─ vfb ◄─────── divider ◄──────────────┘
- trim[3:0] ─────────────────────►|─ level_up ─────────────────────────────► divider taps
+ trim[3:0] ─────────────────────►|─ level_static ───────────────────────────► divider taps
 ```
 
 ## Results
@@ -48,13 +48,13 @@ Three figures are open in signoff/pending. The output does not reach regulation 
 
 ## Operation
 
-The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, 16 clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
+The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
 
-An event moves both doublers by half a cycle. phase_gen toggles a side bit on each granted clock edge, about 5 ns after the edge, and derives the six phases from five successively delayed copies of it. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event takes about 22 ns at tt.
+Each granted event flips one of two toggles, toggle[0] on a rising and toggle[1] on a falling clock edge, and phase_gen pumps one event on every change of their exclusive OR. An event moves both doublers by half a cycle. phase_gen derives the six phases from five successively delayed copies of the side bit. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event starts about 2 ns after the toggle reaches phase_gen and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only the comparator and the clock's level shifter.
 
 The rail cell regulates vpump to vref + vfb. It is 1.2 V while the output is low and 2.4 V in regulation, so the first events of a start-up move little charge and stress nothing. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump.
 
-While en_sync is low, phase_gen launches no event and ends in its rest state with at most one ordered event, and the doublers hold their charge. A diode-connected PMOS from each stage's input to its output keeps vmid within a threshold of vout while the output discharges.
+When en falls the controller grants nothing more, squares the toggles with one last event if they differ, and then drops en_sync, so phase_gen ends in its rest state and the doublers hold their charge. A diode-connected PMOS from each stage's input to its output keeps vmid within a threshold of vout while the output discharges.
 
 ## Ports
 
