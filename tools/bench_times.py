@@ -1,7 +1,10 @@
 """Prints how long each bench run of a sign-off took, from its run folder."""
 import collections
 import pathlib
+import re
 import sys
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def run_times(spec):
@@ -9,11 +12,23 @@ def run_times(spec):
     times = []
     for deck in sorted(spec.glob("*/*/run.sp")):
         log = deck.with_name("run.log")
+        simulated = simulated_seconds(deck.read_text(errors="replace"))
         if not log.is_file():
-            times.append((deck.parent.parent.name, deck.parent.name, None))
+            times.append((deck.parent.parent.name, deck.parent.name, None, simulated))
             continue
-        times.append((deck.parent.parent.name, deck.parent.name, log.stat().st_mtime - deck.stat().st_mtime))
+        times.append((deck.parent.parent.name, deck.parent.name, log.stat().st_mtime - deck.stat().st_mtime,
+                      simulated))
     return times
+
+
+def simulated_seconds(deck_text):
+    """Stop time of the deck's one transient, or None where it has none or several."""
+    stops = re.findall(r"^\s*tran\s+\S+\s+([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)\b", deck_text,
+                       flags=re.IGNORECASE | re.MULTILINE)
+    if len(stops) != 1:
+        return None
+    value, suffix = stops[0]
+    return float(value) * SUFFIXES.get(suffix.lower(), 1.0)
 
 
 def main(argv):
@@ -26,12 +41,13 @@ def main(argv):
         print(f"no bench runs under {spec}", file=sys.stderr)
         return 1
     totals = collections.defaultdict(float)
-    for bench, run, seconds in times:
+    for bench, run, seconds, simulated in times:
         if seconds is None:
             print(f"{bench:16s} {run:24s} no log")
             continue
         totals[bench] += seconds
-        print(f"{bench:16s} {run:24s} {seconds:8.0f} s")
+        rate = f"{seconds / (simulated * 1e6):8.0f} s a simulated us" if simulated else ""
+        print(f"{bench:16s} {run:24s} {seconds:8.0f} s {rate}")
     for bench, seconds in sorted(totals.items()):
         print(f"{bench:16s} {'all runs':24s} {seconds:8.0f} s")
     return 0

@@ -1,0 +1,36 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
+import bench_times
+
+
+def test_stop_time_with_suffix():
+    assert bench_times.simulated_seconds("x\n.control\ntran 1n 14u 0 4n\n.endc\n") == pytest.approx(14e-6)
+    assert bench_times.simulated_seconds("tran 0.5n 2050n uic\n") == pytest.approx(2.05e-6)
+    assert bench_times.simulated_seconds("tran 1e-9 4e-6\n") == pytest.approx(4e-6)
+
+
+def test_no_or_several_transients():
+    assert bench_times.simulated_seconds("op\nac dec 40 100 1G\n") is None
+    assert bench_times.simulated_seconds("tran 1n 2u\ntran 1n 4u\n") is None
+
+
+def test_rate_printed_per_run(tmp_path, capsys):
+    run = tmp_path / "spec" / "startup" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text("t\ntran 1n 2u 0 4n\n")
+    (run / "run.log").write_text("done\n")
+    deck, log = run / "run.sp", run / "run.log"
+    import os
+    os.utime(deck, (1000, 1000))
+    os.utime(log, (1300, 1300))
+    assert bench_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "300 s" in out and "150 s a simulated us" in out
+
+
+def test_missing_folder_fails(tmp_path):
+    assert bench_times.main([str(tmp_path)]) == 1
