@@ -17,10 +17,10 @@ xls_clk clk clk_hv clk_hv_b vdd_core vdd_ls vss level_up
 xls_toggle0 toggle0 toggle0_hv toggle0_hv_b vdd_core vdd_ls vss level_up
 xls_toggle1 toggle1 toggle1_hv toggle1_hv_b vdd_core vdd_ls vss level_up
 xls_en en_sync en_hv en_hv_b vdd_core vdd_ls vss level_up
-xls_trim0 trim0 tap0 tapb0 vdd_core vdd_ls vss level_up
-xls_trim1 trim1 tap1 tapb1 vdd_core vdd_ls vss level_up
-xls_trim2 trim2 tap2 tapb2 vdd_core vdd_ls vss level_up
-xls_trim3 trim3 tap3 tapb3 vdd_core vdd_ls vss level_up
+xls_trim0 trim0 tap0 tapb0 vdd_core vdd_ls vss level_static
+xls_trim1 trim1 tap1 tapb1 vdd_core vdd_ls vss level_static
+xls_trim2 trim2 tap2 tapb2 vdd_core vdd_ls vss level_static
+xls_trim3 trim3 tap3 tapb3 vdd_core vdd_ls vss level_static
 xls_cmp cmp cmp_core vdd_core vss level_down
 
 * bias, phases and pump
