@@ -1,5 +1,9 @@
 comparator offset by bisection of the divider input, decision time and supply current
 
+* tighter than the configuration's reltol=3e-4: with it, about one mismatch run in 30 stops with a time
+* step too small at nbias while the latch regenerates near its trip point
+.options reltol=1e-4
+
 vsupply vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
 

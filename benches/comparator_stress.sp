@@ -1,6 +1,7 @@
 comparator terminal pairs with vfb held at 0 V, near vref and above vref
 
-vsupply vdd 0 {vdd}
+* the stress row's supply at every corner
+vsupply vdd 0 3.6
 vcore vdd_core 0 {vdd_core}
 
 * bias, the unit diode fed with 1 ua and the 50 ff that the bias cell puts on nbias
@@ -19,7 +20,7 @@ vvout vout 0 pwl(0 6.01 0.3u 6.01 0.31u 5.99 0.6u 5.99 0.61u 6.01 0.9u 6.01 0.91
 xdivider vout vfb tap0 tap1 tap2 tap3 tapb0 tapb1 tapb2 tapb3 vdd 0 divider
 
 * trim code 8
-vhigh trim_high 0 {vdd}
+vhigh trim_high 0 3.6
 rtap0 0 tap0 200
 rtap1 0 tap1 200
 rtap2 0 tap2 200

@@ -17,15 +17,19 @@ cell.pmos("M6", d="amp_ref", g="vref", s="tail", b="tail", w=30, l=2, why="input
 cell.rhigh("R1", "amp_fb", "vss", w=0.5, l=368, why="load, 1.2 mohm, gain about 20 at tt")
 cell.rhigh("R2", "amp_ref", "vss", w=0.5, l=368, why="load, 1.2 mohm, gain about 20 at tt")
 
+# clamps, with vfb far from vref the low output would rest at vss and the latch kick would take it below
+cell.nmos("M40", d="vdd", g="vref", s="amp_fb", b="vss", w=0.3, l=1, why="clamp, off near balance, holds a low output above vss")
+cell.nmos("M41", d="vdd", g="vref", s="amp_ref", b="vss", w=0.3, l=1, why="clamp, off near balance, holds a low output above vss")
+
 # strobe sequencing, the tail turns on only once the reset switches are fully off
 cell.pmos("M7", d="clock_b", g="clk_hv", s="vdd", b="vdd", w=0.6, l=0.4, why="light load on clk_hv")
 cell.nmos("M8", d="clock_b", g="clk_hv", s="vss", b="vss", w=0.3, l=0.45, why="light load on clk_hv")
-cell.pmos("M9", d="strobe", g="clock_b", s="vdd", b="vdd", w=0.6, l=0.4, why="with C1, edges of about 0.5 ns")
+cell.pmos("M9", d="strobe", g="clock_b", s="vdd", b="vdd", w=0.6, l=1.5, why="long, slow strobe rise keeps the latch outputs above -0.1 v")
 cell.nmos("M10", d="strobe", g="clock_b", s="vss", b="vss", w=0.3, l=0.45, why="with C1, edges of about 0.5 ns")
 cell.pmos("M11", d="strobe_b", g="strobe", s="vdd", b="vdd", w=0.4, l=1, why="weak, rises once strobe is near zero")
 cell.nmos("M12", d="strobe_b", g="strobe", s="vss", b="vss", w=0.6, l=0.45, why="stronger, threshold near the nmos threshold")
 cell.pmos("M13", d="tail_gate", g="strobe_b", s="vdd", b="vdd", w=2, l=0.4, why="drives the latch tail, loads strobe_b")
-cell.nmos("M14", d="tail_gate", g="strobe_b", s="vss", b="vss", w=1, l=0.45, why="drives the latch tail, loads strobe_b")
+cell.nmos("M14", d="tail_gate", g="strobe_b", s="vss", b="vss", w=1, l=1, why="long, the tail turns on over about 0.2 ns")
 
 # strongarm latch, pmos input, reset low while strobe is high
 cell.pmos("M15", d="latch_tail", g="tail_gate", s="vdd", b="vdd", w=1, l=1, why="weak tail, low input overdrive, low latch offset")
@@ -64,10 +68,12 @@ cell.nmos("M39", d="cmp", g="state_b", s="vss", b="vss", w=0.5, l=0.45, why="dri
 cell.mim("C1", "strobe", "vss", w=3.6, l=3.6, why="slows strobe, less injection and coupling")
 cell.mim("C2", "out_fb", "vss", w=2.2, l=2.2, why="holds out_fb against coupling at reset, matched")
 cell.mim("C3", "out_ref", "vss", w=2.2, l=2.2, why="holds out_ref against coupling at reset, matched")
+cell.mim("C11", "node_fb", "vss", w=2, l=2, why="holds node_fb above -0.1 v as the tail turns on, matched")
+cell.mim("C12", "node_ref", "vss", w=2, l=2, why="holds node_ref above -0.1 v as the tail turns on, matched")
 cell.mim("C4", "state", "vss", w=2.5, l=2.5, why="holds state against coupling")
 cell.mim("C5", "state_b", "vss", w=2.5, l=2.5, why="holds state_b against coupling")
-cell.mim("C6", "set_stack", "vss", w=2, l=2, why="holds the stack node against coupling")
-cell.mim("C7", "reset_stack", "vss", w=2, l=2, why="holds the stack node against coupling")
+cell.mim("C6", "set_stack", "vss", w=3, l=3, why="holds the stack node within 0.1 v of vss once both devices are off")
+cell.mim("C7", "reset_stack", "vss", w=3, l=3, why="holds the stack node within 0.1 v of vss once both devices are off")
 
 cell.wire("C8", "amp_fb", "vss", "2f")
 cell.wire("C9", "amp_ref", "vss", "2f")
