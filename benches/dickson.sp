@@ -24,7 +24,7 @@ iload vout 0 10u
 * Dickson baseline on vdd with the same 36 pF and the same plate drivers
 vclkb clkb_s 0 pulse({vdd} 0 50n 0.5n 0.5n 49.5n 100n)
 rclkb clkb_s clkb 200
-xdrive_d clk clkb vdd vdd vdd vdd phi1 phi2 nc3 nc4 nc5 nc6 vdd 0 driver
+xdrive_d clk clkb vdd vdd phi1 phi2 nc3 nc4 vdd 0 driver
 xd1 vdd vdd n1 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1
 xc1 n1 phi1 cap_cmim w=110e-6 l=110e-6 m=1
 xd2 n1 n1 n2 0 sg13_hv_nmos w=20u l=0.45u ng=1 m=1

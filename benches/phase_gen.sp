@@ -37,11 +37,16 @@ cw3 p3 0 10f
 xlp4 l4 p4 load load sg13_hv_pmos w=2u l=0.45u ng=1 m=1
 xln4 l4 p4 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 cw4 p4 0 10f
-xlp5 l5 p5 load load sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xln5 l5 p5 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* the strobes drive the reset capacitors of both doubler stages, each into its reset node
+xcr5a p5 gr5a cap_cmim w=5e-6 l=5e-6 m=1
+xcr5b p5 gr5b cap_cmim w=5e-6 l=5e-6 m=1
+cgr5a gr5a 0 10f
+cgr5b gr5b 0 10f
 cw5 p5 0 10f
-xlp6 l6 p6 load load sg13_hv_pmos w=2u l=0.45u ng=1 m=1
-xln6 l6 p6 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xcr6a p6 gr6a cap_cmim w=5e-6 l=5e-6 m=1
+xcr6b p6 gr6b cap_cmim w=5e-6 l=5e-6 m=1
+cgr6a gr6a 0 10f
+cgr6b gr6b 0 10f
 cw6 p6 0 10f
 
 * the terminals of every transistor, for the largest pair

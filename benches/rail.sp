@@ -12,7 +12,7 @@ rfb vfbs vfb 800k
 
 xrail vref vfb nbias vpump vsense vdd 0 rail
 vinj vsense vpump dc 0 ac 1
-xdrive vdd 0 vdd 0 vdd vdd bp_a bp_b g3 g4 g5 g6 vpump 0 driver
+xdrive vdd 0 vdd 0 bp_a bp_b g3 g4 vpump 0 driver
 cplate_a bp_a 0 6p
 cplate_b bp_b 0 6p
 iload vpump 0 {iload}
@@ -67,15 +67,15 @@ alterparam ievent = 1e-3
 foreach level 0 0.6 1.2
   alterparam vfbdc = $level
   reset
+  op
+  let target = v(vpump)
+  set target_v = "$&target"
   tran 0.5n 2u
   write rail_{$level}.raw
-  let target = v(vref) + v(vfb)
   meas tran vpump_100 avg v(vpump) from=0.65u to=1.05u
-  meas tran target_100 avg target from=0.65u to=1.05u
   meas tran vpump_50 avg v(vpump) from=1.6u to=2u
-  meas tran target_50 avg target from=1.6u to=2u
-  let lag_100 = target_100 - vpump_100
-  let lag_50 = target_50 - vpump_50
+  let lag_100 = $target_v - vpump_100
+  let lag_50 = $target_v - vpump_50
   echo "vfb $level V: lag $&lag_100 V with an event every 100 ns, $&lag_50 V every 50 ns"
   if abs(lag_100) > abs(lag_worst)
     let lag_worst = lag_100

@@ -26,7 +26,8 @@ for side, (other, plate, boost, strobe) in sides.items():
               why="follower holds the gate at the top plate while it is high")
     cell.pmos(f"MR{side}", d=gate, g=reset, s="vin", b=well_in, w=2, l=0.45,
               why="resets the gate to the stage input before the boost step")
-    cell.mim(f"CR{side}", reset, strobe, w=5, l=5, why="38 fF strobe, ten times the reset gate")
+    cell.mim(f"CR{side}", reset, strobe, w=5, l=5,
+             why="38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V")
     cell.pmos(f"MFR{side}", d=reset, g="vin", s=top, b=well_in, w=1, l=0.45,
               why="follower keeps the reset switch off while the top is high")
     cell.pmos(f"MTC{side}", d=top, g=top, s="vin", b=well_in, w=1, l=0.45,

@@ -149,7 +149,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1680 390 0 0 {name=l_CRa_c0 lab=gra}
 C {lab_pin.sym} 1680 450 0 0 {name=l_CRa_c1 lab=g5}
 T {w=5e-6 l=5e-6 m=1
-38 fF strobe, ten times the reset gate} 1620 465 0 0 0.2 0.2 {}
+38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1620 465 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 420 0 0 {name=MFRa
 l=0.45u
 w=1u
@@ -345,7 +345,7 @@ spiceprefix=X}
 C {lab_pin.sym} 1260 1170 0 0 {name=l_CRb_c0 lab=grb}
 C {lab_pin.sym} 1260 1230 0 0 {name=l_CRb_c1 lab=g6}
 T {w=5e-6 l=5e-6 m=1
-38 fF strobe, ten times the reset gate} 1200 1245 0 0 0.2 0.2 {}
+38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1200 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MFRb
 l=0.45u
 w=1u

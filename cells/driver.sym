@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
+B 4 -60 -20 60 100 {}
 T {driver} -55 -40 0 0 0.3 0.3 {}
 T {@name} -55 -60 0 0 0.25 0.25 {}
 L 7 -80 0 -60 0 {}
@@ -23,14 +23,8 @@ L 7 -80 60 -60 60 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=p4 dir=in}
 T {p4} -55 50 0 0 0.2 0.2 {}
 L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=p5 dir=in}
-T {p5} -55 70 0 0 0.2 0.2 {}
-L 7 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=p6 dir=in}
-T {p6} -55 90 0 0 0.2 0.2 {}
-L 7 -80 120 -60 120 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=bp_a dir=out}
-T {bp_a} -55 110 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=bp_a dir=out}
+T {bp_a} -55 70 0 0 0.2 0.2 {}
 L 7 80 0 60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=bp_b dir=out}
 T {bp_b} 55 -10 0 1 0.2 0.2 {}
@@ -41,14 +35,8 @@ L 7 80 40 60 40 {}
 B 5 77.5 37.5 82.5 42.5 {name=g4 dir=out}
 T {g4} 55 30 0 1 0.2 0.2 {}
 L 7 80 60 60 60 {}
-B 5 77.5 57.5 82.5 62.5 {name=g5 dir=out}
-T {g5} 55 50 0 1 0.2 0.2 {}
+B 5 77.5 57.5 82.5 62.5 {name=vpump dir=inout}
+T {vpump} 55 50 0 1 0.2 0.2 {}
 L 7 80 80 60 80 {}
-B 5 77.5 77.5 82.5 82.5 {name=g6 dir=out}
-T {g6} 55 70 0 1 0.2 0.2 {}
-L 7 80 100 60 100 {}
-B 5 77.5 97.5 82.5 102.5 {name=vpump dir=inout}
-T {vpump} 55 90 0 1 0.2 0.2 {}
-L 7 80 120 60 120 {}
-B 5 77.5 117.5 82.5 122.5 {name=vss dir=inout}
-T {vss} 55 110 0 1 0.2 0.2 {}
+B 5 77.5 77.5 82.5 82.5 {name=vss dir=inout}
+T {vss} 55 70 0 1 0.2 0.2 {}

@@ -2,13 +2,15 @@ from schematic import Cell
 
 cell = Cell("rail", [("vref", "in"), ("vfb", "in"), ("nbias", "in"), ("vpump", "inout"), ("vsense", "in"),
                      ("vdd", "inout"), ("vss", "inout")])
-cell.note("pump rail, vpump = vref + vfb, so the pump starts weak and strengthens as the output rises")
+cell.note("pump rail, vpump = vref + vfb + 0.3 V, so the pump starts weak and strengthens as the output rises")
 cell.note("two PMOS pairs share one output, so vpump/2 settles at the mean of vref and vfb")
 cell.note("C1 returns vpump through the low impedance of the mirror node na, not to the gate (indirect compensation)")
 cell.note("vsense is tied to vpump at the level above and kept apart only to break the loop in its bench")
 
 cell.rhigh("R1", "vsense", "vhalf", w=0.5, l=406, why="1.2 MOhm, the divider is the 1 uA least load")
 cell.rhigh("R2", "vhalf", "vss", w=0.5, l=406, why="equal half, ratio 0.5")
+cell.nmos("MOF", d="vhalf", g="nbias", s="vss", b="vss", w=1, l=16,
+          why="a quarter unit, 0.25 uA through R1 and R2 in parallel lifts vpump 0.3 V, so the input switches' gate reset works from the first event at slow_cold")
 cell.mim("C4", "vsense", "vhalf", w=10, l=10,
          why="0.15 pF across R1, offsets the pair gates at vhalf and leads the phase near the unity gain")
 

@@ -12,13 +12,13 @@ C4 (0.15 pF) across R1 offsets the gate capacitance of MB and MD at vhalf, which
 
 ## Testbench
 
-The rail testbench runs a transient after its ac sweep. The driver block is the static load, as in the ac sweep, with 1 uA of steady load. A switched current draws 10 pC in 10 ns every 100 ns from 0.1 us and every 50 ns from 1.05 us. The figure vpump_lag_v is the largest difference between the mean of vref + vfb and the mean of vpump over the last 0.4 us of each spacing (0.65 to 1.05 us and 1.6 to 2.0 us), at vfb = 0, 0.6 and 1.2 V. idd_rail_ua is the supply current at vfb = 1.2 V and 1 uA of load, less that load and the 1 uA bias source, so it contains the vpump divider.
+The rail testbench runs a transient after its ac sweep. The driver block is the static load, as in the ac sweep, with 1 uA of steady load. A switched current draws 10 pC in 10 ns every 100 ns from 0.1 us and every 50 ns from 1.05 us. The figure vpump_lag_v is the largest difference between vpump at its operating point with 1 uA of load and the mean of vpump over the last 0.4 us of each spacing (0.65 to 1.05 us and 1.6 to 2.0 us), at vfb = 0, 0.6 and 1.2 V. idd_rail_ua is the supply current at vfb = 1.2 V and 1 uA of load, less that load and the 1 uA bias source, so it contains the vpump divider.
 
 Each transient is written to its own raw file (rail_0.raw, rail_0.6.raw, rail_1.2.raw). benches/rail_pairs.py reads them from the run folder and prints the largest voltage between any two terminals of any rail transistor (vpair_max_v) and the device and pair that set it.
 
 ## Results
 
-Schematic, rail testbench, one `signoff sim` a corner. The earlier figures are those of the Miller-compensated rail with 2 uA tails and a 1.2 pF C1 from the gate to vpump.
+Schematic, rail testbench, one `signoff sim` a corner, before the offset below. The lag was then read against vref + vfb. The earlier figures are those of the Miller-compensated rail with 2 uA tails and a 1.2 pF C1 from the gate to vpump.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -36,7 +36,21 @@ Schematic, rail testbench, one `signoff sim` a corner. The earlier figures are t
 
 The corner supply is 3.3 V at tt, 3.0 V at slow_cold and 3.6 V at fast_hot. At 3.6 V the tt run gives 62.0 deg and 0.006 V, the slow_cold run 57.5 deg and 0.002 V. The largest pair is drain to source of MNB2 (the gate node to vss) at every corner. The margin binds at 1 uA of load and vfb = 0 or 0.6 V. The gain margin comes from a copy of the testbench that also measures the loop gain where its phase crosses -180 deg, in every case at 600 uA of load.
 
-With the mean now at vref + vfb, the ripple of each event rides around the target, so at vfb = 1.2 V vpump peaks at 2.50 V (tt), 2.52 V (slow_cold) and 2.50 V (fast_hot) just before the spacing changes. Its mean is 2.39 to 2.40 V. A ramp of vfb at 0.12 V/us lags by about slope/(2π f_unity), 64 mV at fast_hot under load.
+With the mean at its set point, the ripple of each event rides around the target, so at vfb = 1.2 V vpump peaks at 2.50 V (tt), 2.52 V (slow_cold) and 2.50 V (fast_hot) just before the spacing changes. Its mean is 2.39 to 2.40 V. A ramp of vfb at 0.12 V/us lags by about slope/(2π f_unity), 64 mV at fast_hot under load.
+
+## Offset above vref + vfb
+
+MOF draws a quarter of the bias unit (0.25 uA) from vhalf, so vhalf sits 0.25 uA times R1 and R2 in parallel below vpump/2 and vpump settles about 0.3 V above vref + vfb. The doublers' input switches need a rail near two PMOS thresholds for their gate reset and boost to work, and at slow_cold vref alone (1.2 V) is well under that (see doubler-slow-cold-headroom.md). The offset follows rhigh, so it is largest where the thresholds are highest. The loop is unchanged apart from the current source's high impedance at vhalf.
+
+| Figure, after the offset | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| phase margin, worst of vfb and load | 61.9 deg | 56.1 deg | 71.8 deg |
+| vpump at vfb = 0 and 1.2 V, 600 uA | 1.50 and 2.70 V | 1.62 and 2.82 V | 1.38 and 2.59 V |
+| vpump_lag_v, against the rail's own operating point | 0.024 V | 0.017 V | 0.045 V |
+| idd_rail_ua | 8.17 uA | 6.46 uA | 8.99 uA |
+| largest rail pair at the corner supply | 2.77 V | 2.33 V | 3.27 V |
+
+These come from the rail testbench, one `signoff sim` a corner (schematic), with the drivers' two strobe channels gone from the load. vpump now exceeds the plan's 2.5 V in regulation. No pair inside the pump depends on vpump alone, and the stress row is the limit that binds. At slow_cold and 3.0 V the pass device keeps 0.18 V of dropout in regulation, where the pump draws tens of uA.
 
 ## Other cuts tried
 
