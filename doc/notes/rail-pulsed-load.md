@@ -1,6 +1,6 @@
 # Rail under the pulsed load of the pump
 
-The pump draws its charge from vpump in short events, about 10 pC in 10 ns, once every 50 ns at full rate. The rail is a PMOS pass device M6 driven by two long PMOS pairs with 2 uA tails, whose drain sums meet in the diode loads MNA and MNB and reach the gate through half-size mirrors (1 uA gate stage). The compensation capacitor C1 (0.6 pF) runs from vpump to na, the diode node of the reference-side sum, instead of to the gate. na is a low impedance (MNA is 8 um wide, about 46 kOhm at tt), so C1 acts as a current buffer: its current is mirrored to the gate at half scale, with the same sign a Miller capacitor would give, but the gate is no longer tied to vpump. This is indirect (Ahuja) compensation through the existing mirror, with no extra bias current.
+The pump draws its charge from vpump in short events, about 10 pC in 10 ns, once every 50 ns at full rate. The rail is a PMOS pass device M6 driven by two long PMOS pairs with 2 uA tails, whose drain sums meet in the diode loads MNA and MNB and reach the gate through half-size mirrors (1 uA gate stage). The sections below up to the offset describe the rail with C1 (0.6 pF) from vpump to na alone. The last sections describe the present rail, in which the main compensation capacitor CC returns vpump to the gate through a cascode node, so that a dip of vpump pulls the gate down within the event.
 
 ## Why the gate is not tied to vpump
 
@@ -40,7 +40,7 @@ With the mean at its set point, the ripple of each event rides around the target
 
 ## Offset above vref + vfb
 
-MOF draws a quarter of the bias unit (0.25 uA) from vhalf, so vhalf sits 0.25 uA times R1 and R2 in parallel below vpump/2 and vpump settles about 0.3 V above vref + vfb. The doublers' input switches need a rail near two PMOS thresholds for their gate reset and boost to work, and at slow_cold vref alone (1.2 V) is well under that (see doubler-slow-cold-headroom.md). The offset follows rhigh, so it is largest where the thresholds are highest. The loop is unchanged apart from the current source's high impedance at vhalf.
+MOF draws a quarter of the bias unit (0.25 uA) from vhalf, so vhalf sits 0.25 uA times R1 and R2 in parallel below vpump/2 and vpump settles about 0.3 V above vref + vfb. The doublers' input switches need a rail near two PMOS thresholds for their gate reset and boost to work, and at slow_cold vref alone (1.2 V) is well under that (see the note Doubler headroom at a low pump rail). The offset follows rhigh, so it is largest where the thresholds are highest. The loop is unchanged apart from the current source's high impedance at vhalf.
 
 | Figure, after the offset | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -58,6 +58,49 @@ C1 of 1.2 pF to na gave 76 deg at tt with a unity gain near 200 kHz. C1 of 0.6 p
 
 A half-unit tail master (0.5 uA, tails four times its width) saved only 0.07 uA of supply current at tt, so the unit master was kept. Adaptive tail bias from a sense copy of M6, equal capacitors across both divider halves and a nulling resistor in series with a Miller C1 were tried in the earlier round and were not taken up again.
 
+## Holding vpump through an event
+
+In the doubler testbench (two stages, the driver and the rail, one event every 100 ns near regulation, 25 uA of load) the output switches of stage 2 conducted backwards by 8.55% of an event's charge at tt with the rail above. The reverse charge flows 20 to 30 ns after the launch, when the input switch of stage 1 refills its top plate from vpump. That refill draws about 3 pC in a few ns, C2 meets it with a dip near 80 mV, and stage 2's bottom plate, driven from vpump, carries its top plate below vout while the output switch is still on. The reverse charge is close to the fly capacitor times that dip. With C1 returned through na the gate only moves through the mirror, whose output slews at 1 uA into the gate capacitance, so the gate had not moved when the dip ended.
+
+MNB2, the device that sinks the feedback half of the gate stage, is now the lower half of a self-cascode with MNX (8 um by 0.5 um, sixteen times its W/L) on top, both gates at nb. The node sx between them sits near 0.1 V. CC (0.29 pF) runs from vpump to sx. A dip of vpump pulls sx down, MNX's gate-source voltage rises and MNX pulls the gate down at once, carrying CC's charge to the gate. No bias current is added. In the small signal CC's current enters the gate at the low impedance of MNX's source, which is indirect compensation at the gate node with no mirror in the path. C1 is cut to 0.15 pF and keeps a smaller share through na. MNA2 gets the same self-cascode (MNY) so that both halves of the gate stage sink at the same drain voltage. Without MNY vpump settled 0.18 V low at tt, because MNB2 at 0.1 V of drain voltage sinks less than MNA2 at about 2 V.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| reverse_pct, rail with C1 to na alone | 8.55% | 6.54% | 7.29% |
+| reverse_pct | 3.83% | 4.37% | 3.44% |
+| vpair_doubler_v | 3.32 V | 3.52 V | 3.62 V |
+| phase margin, worst of vfb and load | 68.1 deg | 63.7 deg | 74.8 deg |
+| unity gain at 1 uA of load | 242 to 271 kHz | 293 to 323 kHz | 166 to 198 kHz |
+| unity gain at 600 uA of load | 300 to 320 kHz | 191 to 395 kHz | 240 to 253 kHz |
+| gain margin, worst of vfb and load | 25.5 dB | 25.3 dB | 25.2 dB |
+| vpump_lag_v, against the rail's own operating point | 0.027 V | 0.019 V | 0.051 V |
+| idd_rail_ua | 7.89 uA | 6.19 uA | 8.74 uA |
+| vpump at vfb = 1.2 V, 600 uA | 2.70 V | 2.81 V | 2.58 V |
+| largest rail pair at the corner supply | 2.77 V | 2.34 V | 3.27 V |
+
+These come from the doubler and rail testbenches, one `signoff sim` a corner each (schematic). The largest rail pair is now drain to bulk of MNX, the gate node to vss, as it was for MNB2. The margin binds at 1 uA of load and vfb = 0.6 V. The gain margin comes from a copy of the rail testbench that also reads the loop gain where its phase crosses -180 deg. In every run only stage 2's output switches conduct backwards, and at slow_cold the reverse charge per event falls from 246 fC to 193 fC as vout rises through the run.
+
+## Cuts that were tried for the reverse charge
+
+The cuts below were run at tt in copies of the two testbenches with the rail netlist edited, so their figures are from the same decks but not from `signoff sim`. At slow_cold those copies did not reach the same operating point (vout began near 1.7 V instead of 6 V), so their slow_cold figures were discarded.
+
+| Cut | reverse_pct, tt | phase margin, tt | vpump_lag_v, tt |
+|---|---|---|---|
+| capacitor of 0.2 pF from vpump to the gate beside C1 of 0.6 pF | 5.47% | 55.9 deg | 0.067 V |
+| the same with 0.6 pF | 4.94% | 60.2 deg | 0.124 V |
+| 0.6 pF from vpump to the gate, M6 four times wider | 4.42% | 58.5 deg | 0.112 V |
+| C2 of 60 pF instead of 40 pF, rail with C1 to na alone | 6.05% | | |
+| C2 of 60 pF with CC of 0.29 pF and C1 of 0.29 pF | 3.94% | | |
+| CC of 0.29 pF, C1 of 0.29 pF | 4.45% | 73.0 deg | 0.029 V |
+| CC of 0.6 pF, C1 of 0.29 pF | 6.66% | 83.6 deg | -0.030 V |
+| CC of 0.6 pF, no C1 | 5.45% | 80.8 deg | 0.024 V |
+| CC of 1.2 pF, no C1 | 11.6% | 88.4 deg | -0.185 V |
+| CC of 0.29 pF, no C1 | 3.83% | 61.3 deg | 0.024 V |
+| CC of 0.22 pF, C1 of 0.15 pF | 3.98% | 60.2 deg | 0.026 V |
+| CC of 0.15 pF, C1 of 0.15 pF | 4.59% | 51.3 deg | 0.026 V |
+
+A capacitor from vpump to the gate moves the gate by at most the dip itself, and M6 near 100 uA gives only about 1 mA/V, so the refill still dips vpump by tens of mV and the slower loop raises the lag. A larger C2 scales the dip down only slowly for its area. A larger CC pulls the gate further than the event needs, vpump then overshoots and falls back while the output switch is on, so the reverse charge grows again. A self-cascode of 4 um by 1 um over 4 um by 3 um, and the self-cascode on MNB2 without MNY, shifted vpump down by 0.18 to 0.2 V. CC of 0.29 pF was the best cut, and C1 of 0.15 pF adds about 7 deg of margin at tt for the same reverse charge.
+
 ## Planted fault
 
-C1 drawn 10 um square (0.15 pF) gives 23.0 deg at tt, 16.8 deg at slow_cold and 40.7 deg at fast_hot on a patched copy, so the stability row fails at every corner.
+CC drawn 4 um square (0.024 pF) gives 28.6 deg at tt, 24.0 deg at slow_cold and 41.1 deg at fast_hot on a patched copy, so the stability row fails at every corner.
