@@ -57,9 +57,9 @@ driver("XO2", "plate_b_b", "p2", "side b plate")
 
 # reset strobes, one delay wide
 passed("XP6", "s3_b", "s3", "s4", "reset_a", "side a strobe while s falls: s4 and not s3")
-driver("XO5", "reset_a", "p5", "side a strobe")
+cell.inst("XO5", "pg_strobe", {"in": "reset_a", "out": "p5", **supply}, "side a strobe into both stages")
 passed("XP7", "s3", "s3_b", "s4_b", "reset_b", "side b strobe while s rises: s3 and not s4")
-driver("XO6", "reset_b", "p6", "side b strobe")
+cell.inst("XO6", "pg_strobe", {"in": "reset_b", "out": "p6", **supply}, "side b strobe into both stages")
 
 # wire estimates
 for net in ["side_b", "s0", "s0_b", "s1", "s1_b", "s2", "s2_b", "s3", "s3_b", "s4", "s4_b", "s5", "s5_b"]:

@@ -198,13 +198,13 @@ C {lab_pin.sym} 1340 960 0 1 {name=l_XP6_vdd lab=vdd}
 C {lab_pin.sym} 1340 980 0 1 {name=l_XP6_vss lab=vss}
 T {
 side a strobe while s falls: s4 and not s3} 1200 985 0 0 0.2 0.2 {}
-C {pg_drv.sym} 1680 940 0 0 {name=XO5}
+C {pg_strobe.sym} 1680 940 0 0 {name=XO5}
 C {lab_pin.sym} 1600 940 0 0 {name=l_XO5_in lab=reset_a}
 C {lab_pin.sym} 1600 960 0 0 {name=l_XO5_out lab=p5}
 C {lab_pin.sym} 1760 940 0 1 {name=l_XO5_vdd lab=vdd}
 C {lab_pin.sym} 1760 960 0 1 {name=l_XO5_vss lab=vss}
 T {
-side a strobe} 1620 985 0 0 0.2 0.2 {}
+side a strobe into both stages} 1620 985 0 0 0.2 0.2 {}
 C {pg_pass.sym} 2100 940 0 0 {name=XP7}
 C {lab_pin.sym} 2020 940 0 0 {name=l_XP7_sel lab=s3}
 C {lab_pin.sym} 2020 960 0 0 {name=l_XP7_sel_b lab=s3_b}
@@ -214,13 +214,13 @@ C {lab_pin.sym} 2180 960 0 1 {name=l_XP7_vdd lab=vdd}
 C {lab_pin.sym} 2180 980 0 1 {name=l_XP7_vss lab=vss}
 T {
 side b strobe while s rises: s3 and not s4} 2040 985 0 0 0.2 0.2 {}
-C {pg_drv.sym} 0 1200 0 0 {name=XO6}
+C {pg_strobe.sym} 0 1200 0 0 {name=XO6}
 C {lab_pin.sym} -80 1200 0 0 {name=l_XO6_in lab=reset_b}
 C {lab_pin.sym} -80 1220 0 0 {name=l_XO6_out lab=p6}
 C {lab_pin.sym} 80 1200 0 1 {name=l_XO6_vdd lab=vdd}
 C {lab_pin.sym} 80 1220 0 1 {name=l_XO6_vss lab=vss}
 T {
-side b strobe} -60 1245 0 0 0.2 0.2 {}
+side b strobe into both stages} -60 1245 0 0 0.2 0.2 {}
 C {capa.sym} 420 1200 0 0 {name=Cside_b
 m=1
 value=2f

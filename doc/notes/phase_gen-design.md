@@ -14,8 +14,8 @@ phase_gen turns each change of the controller's toggles into one pumping event, 
 | p2 | output | bottom plate of side b |
 | p3 | output | boosted gate of the side a input switch, 1 is off |
 | p4 | output | boosted gate of the side b input switch, 1 is off |
-| p5 | output | gate reset strobe of side a, idles at 1 |
-| p6 | output | gate reset strobe of side b, idles at 1 |
+| p5 | output | gate reset strobe of side a into both doubler stages, idles at 1 |
+| p6 | output | gate reset strobe of side b into both doubler stages, idles at 1 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
 ## Side bit
@@ -38,6 +38,8 @@ Five delay cells give delayed copies s1 to s5 of s0, each one delay later. Each 
 | p6 | not (s3 and not s4) | 1 |
 
 When s0 rises, p3 rises first, p1 rises one delay later and p2 falls one delay after that, so the rising plate leads by one delay. p6 pulses low for one delay starting at the third delay, and p4 falls at the fifth, one delay after the strobe has ended. A falling s0 gives the mirror sequence on the other side. The boosted gates are never both low. Each pass gate is selected by the copy that changes first and passes the copy that changes later, so each output moves once per event and cannot glitch.
+
+p5 and p6 drive the reset capacitors of both doubler stages directly, at vdd swing, so that the reset switch pulls the input switch's gate to the stage input even where one vpump step is under two thresholds (doubler-slow-cold-headroom.md). Each top plate that rises drags its reset node, and through the 38 fF reset capacitor the idle strobe, upward. Through the 1.2 um pull-up of pg_drv this lifted p5 and p6 0.57 V above vdd (4.19 V from drain to source of the pull-down at tt and 3.6 V, stress bench), so p5 and p6 come from pg_strobe, whose 8 um pull-up holds them.
 
 ## Delay cell
 
