@@ -3,9 +3,9 @@ Design review
 
 The plan of ullboost was reviewed before design work by reviewers who had no part in it. Their findings
 R1 to R10 are kept below with the fix as it was built and the test or run that covers each one. A second
-reading of the plan gave the cases S1 to S4, entered in the second table. A status names the run that
-made it, and every figure is from the schematic with estimated wire loads. Nothing here comes from an
-extracted layout yet.
+reading of the plan gave the cases S1 to S4, entered in the second table, and a review of the first whole
+circuit gave the findings D1 to D6 of the third. A status names the run that made it, and every figure
+is from the schematic with estimated wire loads. Nothing here comes from an extracted layout yet.
 
 Findings of the first review
 ----------------------------
@@ -131,6 +131,81 @@ Cases of the second reading
      - phase_gen took the raw enable, so an en pulse between clock edges could cut an event short.
      - held for the plan, fixed
      - The controller outputs en_sync, which changes only on a clock edge, and en_hv is its level-shifted
-       copy. phase_gen uses en_hv only to choose what its flops load, so an event that has started always
-       completes. Covered by the controller bench (short en pulses, en falling during an event) and the
-       phase_gen bench (en_hv falling during an event).
+       copy. phase_gen gates its side bit with en_hv, and the controller changes en_sync only with its
+       two event toggles equal, so en_hv never moves while an event runs. Covered by the controller bench
+       (en_sync changing with the toggles unequal fails, short en pulses, en falling during an event) and
+       the phase_gen bench (en_hv falling after the controller's last event, toggles moving while it is
+       low).
+
+Findings of the review of the first whole circuit
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run, result
+   * - D1
+     - The rail was slew-limited under the pump's pulsed load (1 uA tail into a 2 pF Miller capacitor),
+       so vpump sat 0.16 to 0.32 V under vref + vfb and the start-up stalled.
+     - serious
+     - 2 uA tails, and the compensation returned through the amplifier's mirror node (C1 to na) and a
+       self-cascode at the gate stage (CC to sx) instead of to the pass device's gate. A 0.25 uA sink at
+       vhalf lifts vpump about 0.3 V above vref + vfb, because the doublers' gate reset needs a rail near
+       two thresholds at slow_cold (doc/notes/rail-pulsed-load.md, doubler-slow-cold-headroom.md).
+       Soft-start steps are four clocks long.
+     - Rail bench (one ``signoff sim`` a corner): phase margin 68.1, 63.7 and 74.8 deg at tt, slow_cold and
+       fast_hot, mean lag under 10 pC every 50 ns 0.027, 0.019 and 0.051 V. Start-up bench at every
+       corner (row startup).
+   * - D2
+     - The comparator's latch input (xm17) saw 4.0 to 4.2 V from gate to bulk while vfb sat far below
+       vref, because the preamplifier output fell to vss and the reset edge kicked it below.
+     - serious
+     - NMOS clamps from vdd with their gates at vref hold both preamplifier outputs off vss, a slower
+       strobe rise and capacitors on the latch nodes keep those within 0.1 V of the rails. The offset
+       bench runs at reltol=1e-4, because under the configuration's reltol=3e-4 some mismatch runs stopped
+       with a time step too small (doc/notes/comparator-latch-input-well.md).
+     - Comparator stress bench at 3.6 V: 3.69 V at every corner in every span. Offset sigma over 30
+       samples 0.926, 0.891 and 1.460 mV at tt, slow_cold and fast_hot (``signoff sim``, schematic).
+   * - D3
+     - Floating keeper and stack nodes of phase_gen's flops and gates left the rails by up to 0.9 V
+       (4.49 V from gate to source in a whole-circuit run).
+     - serious
+     - phase_gen has no flop and no stacked gate. It runs from the controller's two event toggles, and
+       its logic is transmission gates with a pull-down, so every node is driven. The strobes into the
+       doublers come from a strong driver (pg_strobe) that the reset capacitors cannot lift.
+     - phase_gen bench at 3.6 V, largest pair of any generator transistor 3.700, 3.701 and 3.691 V at
+       tt, slow_cold and fast_hot (delay-cell kicks, doc/notes/phase_gen-delay-kicks.md). Stress row.
+   * - D4
+     - Efficiency under mismatch collapsed, because each event cost about 4 pC besides the load's and
+       the regulation bench read a recovery of vmid.
+     - serious
+     - Per-event cost cut: phase_gen takes 1.05 pC an event at tt with no clock activity, against 1.8 pC
+       for its delay cells alone before. The regulation bench still starts from vout and vmid only, not
+       from a settled state.
+     - Open in signoff/pending (pump_strength_mismatch). The locked efficiency row judges the nominal
+       corners.
+   * - D5
+     - A whole-circuit microsecond cost 240 to 400 s, because phase_gen, the comparator and the shifters
+       switched on every clock whether or not an event was granted.
+     - serious
+     - Clockless phase_gen with 119 transistors, static trim shifters of six transistors, four-clock
+       soft-start steps (doc/notes/sim-speed.md).
+     - 70 s a simulated microsecond in regulation and 147 to 192 s in start-up, with two to six other
+       runs on the machine. Still over the plan's 30 s, open in signoff/pending (sim_speed).
+   * - D6
+     - The efficiency measurement counts the energy that the vmid and vpump reservoirs give up while
+       they settle, so it reads high.
+     - serious
+     - Not fixed yet.
+     - Open in signoff/pending (efficiency_reservoirs).
+   * - lesser
+     - MD's bulk is tied to vout, so its source-to-well junction can forward-bias. The README's doubler
+       figures were stale.
+     - minor
+     - MD is unchanged. The README's doubler figures are those of the doubler bench after these changes.
+     - Open in signoff/pending (md_well).

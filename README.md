@@ -52,7 +52,7 @@ The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The 
 
 Each granted event flips one of two toggles, toggle[0] on a rising and toggle[1] on a falling clock edge, and phase_gen pumps one event on every change of their exclusive OR. An event moves both doublers by half a cycle. phase_gen derives the six phases from five successively delayed copies of the side bit. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event starts about 2 ns after the toggle reaches phase_gen and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only the comparator and the clock's level shifter.
 
-The rail cell regulates vpump to vref + vfb. It is 1.2 V while the output is low and 2.4 V in regulation, so the first events of a start-up move little charge and stress nothing. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump.
+The rail cell regulates vpump to vref + vfb plus about 0.3 V. It is about 1.5 V while the output is low and 2.7 V in regulation at tt, so the first events of a start-up move little charge and stress nothing, while the doublers' gate reset still works at slow_cold. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump. The reset strobes reach the doublers at vdd swing.
 
 When en falls the controller grants nothing more, squares the toggles with one last event if they differ, and then drops en_sync, so phase_gen ends in its rest state and the doublers hold their charge. A diode-connected PMOS from each stage's input to its output keeps vmid within a threshold of vout while the output discharges.
 
