@@ -15,7 +15,7 @@ ven en_s 0 {vdd_core}
 .control
 set num_threads=1
 save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(ready)
-tran 1n 4u 0 4n
+tran 1n 5u 0 4n
 let idd = -i(vdd_src)
 let idd_rail = i(vm_rail)
 let idd_gen = i(vm_gen)
