@@ -94,3 +94,7 @@ The strobes that lower the strobe node come straight from phase_gen at vdd swing
 | strobe at vdd | tt | 4.03 pC | 3.54 pC | 1.60 pC |
 
 The boosted gate then sits 0.8 of vpump below the input, which is still a weak drive at slow_cold with vpump near 1.2 V. The rail therefore holds vpump about 0.3 V above vref + vfb (see rail-pulsed-load.md). The probe at slow_cold with vpump held at 1.5 V gave 4.04, 3.27 and 1.54 pC at the three outputs, and with 1.7 V 6.27, 5.00 and 2.80 pC. The offset comes from a current through the rail's rhigh divider, so it is largest at slow_cold (0.42 V) and smallest at fast_hot (0.19 V), where the stress is highest. In the stress run at fast_hot and 3.6 V before these changes, the largest pair of any doubler transistor was 1.79 V over the first 3 us after the enable and 2.62 V in regulation, so the higher rail leaves a wide margin.
+
+## Open: the strobe at vdd overstresses a reset switch at slow_cold
+
+The stress bench at slow_cold and 3.6 V (schematic, one `signoff sim` run) gives 4.94 V from gate to bulk of stage 2's reset switch xpump.xstage2.xmrb at 4.27 us, 3.3 us into the start-up, and 4.16 V already in the first events. There the top plate tb sits at 0.68 V, 1.76 V under the stage input vmid (2.44 V), because at slow_cold the first events leave a top unrefilled for a while. The strobe node rests near that low top and the full vdd step takes it to -2.50 V, while the switch's well sits at the input. At tt and fast_hot the same bench gives 3.72 and 3.71 V for the whole circuit. A floor on the strobe node (a clamp from the stage input), or the strobe back on vpump now that the rail starts higher, are the candidates. Neither has been run yet.
