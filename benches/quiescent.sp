@@ -6,7 +6,8 @@ whole circuit in regulation with no load, from just below the regulated output
 .include $ROOT/benches/ullboost_tb.spice
 vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
-.ic v(vout)=5.99 v(xdut.vmid)=4.4
+* vpump starts near its level in regulation, where the operating point converges
+.ic v(vout)=5.99 v(xdut.vmid)=4.4 v(xdut.vpump)=2.7
 
 .control
 set num_threads=1

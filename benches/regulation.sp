@@ -9,8 +9,9 @@ ven en_s 0 {vdd_core}
 
 * start at the regulated output with vmid near its level in regulation; the window of whole cycles
 * begins at the first launch after an idle clock from 0.5 us on
-* vpump is left to the rail, which would otherwise start from a gate held far from its level
-.ic v(vout)=6.0 v(xdut.vmid)=4.3
+* vpump starts near its level in regulation: left to the rail, the operating point of some mismatch
+* samples does not converge
+.ic v(vout)=6.0 v(xdut.vmid)=4.3 v(xdut.vpump)=2.7
 
 .control
 set num_threads=1
