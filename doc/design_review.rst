@@ -23,40 +23,45 @@ Findings of the first review
      - Fed from vdd, two doublers reach 10.8 V, so each stage drops 2.4 V and an output switch sees about
        6 V.
      - serious
-     - The drivers and stage 1 run from vpump, which the rail cell regulates to vref + vfb. vpump starts
-       near 1.2 V and reaches 2.4 V in regulation. The rail bench prints both levels.
-     - Stress bench at 3.6 V at every corner, one figure for the first events, each soft-start step and
-       regulation. No figure yet: the output does not reach regulation within the bench, and at fast_hot
-       the comparator's latch input sees 4.27 V from gate to bulk (signoff/pending). Rail bench, row rail_stability (60.6 to 67.3 deg over the corners, vpump 1.19 V at
-       vfb = 0 and 2.40 V at 1.2 V).
+     - The drivers and stage 1 run from vpump, which the rail cell regulates to vref + vfb plus about
+       0.3 V. vpump starts near 1.5 V and reaches 2.7 V in regulation at tt. The rail bench prints both
+       levels.
+     - Stress bench at 3.6 V at every corner, one figure for the first events, each soft-start step,
+       the hand-over and regulation: 3.72 V at tt and 3.71 V at fast_hot (phase_gen's first delay cell), 4.94 V at slow_cold (stage 2 reset switch, open) (CI check). Rail bench, row rail_stability:
+       68.2, 63.7 and 74.8 deg at tt, slow_cold and fast_hot, vpump 1.50, 1.61 and 1.38 V at vfb = 0 and 2.70, 2.81 and 2.58 V at 1.2 V (CI check).
    * - R2
      - An input-switch gate reset to the fly capacitor's top plate copies the stage drop, and the boost
        step then puts 5.6 V between gate and source.
      - serious
      - The reset switch (MR) ties the gate to the stage input, and a follower (MF) from the top plate
        holds the off level. The boost step starts from vin, so gate to source is one vpump swing.
-     - Doubler bench (``make doubler-check``), largest pair of every device. Largest pair of a doubler
-       device 2.40 V at tt, 2.47 V at slow_cold, 2.33 V at fast_hot (schematic, 3 us at 10 MHz near
-       regulation, run after the top-plate clamp of doc/notes/doubler-top-left-low.md). The largest
-       pair of the bench, 3.61 V at fast_hot, is a driver input at vdd.
+     - Doubler bench (``make doubler-check``), largest pair of every device: 3.32 V at tt, 3.52 V at
+       slow_cold and 3.62 V at fast_hot, each a driver input at vdd (``signoff sim``, schematic, with the
+       strobe at vdd swing and the rail of D1). In the whole circuit at slow_cold the strobe at vdd swing
+       overstresses the reset switch MR (4.94 V, stress bench), see D1 and signoff/pending.
    * - R3
      - If the falling bottom plate leads, the output switch of the low capacitor conducts backwards.
      - serious
      - phase_gen raises the rising plate one delay before it lowers the other, and the plate driver's
        NMOS is a sixth of its PMOS, so the falling edge is the slower one.
      - Doubler bench, reverse charge of each output switch as a share of the event charge (limit 5%).
-       Largest 3.30% at tt, 3.78% at slow_cold, 1.93% at fast_hot, all in stage 2 (schematic).
+       Largest 3.83% at tt, 4.37% at slow_cold, 3.44% at fast_hot, all in stage 2 (``signoff sim``,
+       schematic). With the rail's compensation returned only through its mirror it had risen to 6.5 to
+       8.6%, because vpump dipped within each event; the rail's self-cascode path fixed it
+       (doc/notes/rail-pulsed-load.md).
    * - R4
      - With no defined disabled state the first swap after enable could put 7.2 V on an output switch,
        and after a long disable vout falls while vmid holds 4.8 V.
      - serious
-     - phase_gen takes the synchronised enable and, while it is low, ends in its rest state with at most
-       one ordered event. Every phase then sits at a rail. A diode-connected PMOS (MD) from each stage's
-       input to its output keeps each output within a threshold of its input, so vmid follows vout down
-       while the pump is off. There are no precharge switches to hold at a level (see S1 and S2).
-     - phase_gen bench (rest_ok 1 from a transient at tt). The re-enable bench (``make reenable``: 10 uA,
-       30 us off, 3.6 V) prints the largest pair before, during and after the time off. It is too long
-       for CI and has not been run to its end yet, so the case is open in signoff/pending.
+     - phase_gen gates its side bit with the synchronised enable, and the controller squares its two event
+       toggles with at most one last event before it drops en_sync, so every phase then sits at a rail. A
+       diode-connected PMOS (MD) from each stage's input to its output keeps each output within a
+       threshold of its input, so vmid follows vout down while the pump is off. There are no precharge
+       switches to hold at a level (see S1 and S2).
+     - phase_gen bench (rest_ok 1 from a transient at every corner, toggles moving while disabled).
+       The re-enable bench (``make reenable``: 10 uA, 30 us off, 3.6 V) prints the largest pair before,
+       during and after the time off. It is too long for CI and has not been run to its end yet, so the
+       case is open in signoff/pending.
    * - R5
      - With 0.5 pF on vmid, stage 1 runs ahead of stage 2 within an event and vmid reaches 6.9 V.
      - serious
@@ -68,7 +73,9 @@ Findings of the first review
      - moderate
      - Three events are budgeted. The controller grants nothing on the clock that samples the first high
        decision.
-     - Controller bench (handover_events_max), start-up bench overshoot_mv at fast_hot.
+     - Controller bench: at most three events after the last low decision (handover_events_max 3).
+       Start-up bench overshoot_mv: 171 mV at tt, 355 mV at slow_cold and 49.5 mV at fast_hot (CI check). The larger events of the higher rail take
+       the overshoot past the 2% band at slow_cold, open in signoff/pending (startup_overshoot).
    * - R7
      - An event step was under-estimated at fast_hot.
      - moderate
@@ -84,13 +91,12 @@ Findings of the first review
    * - R9
      - The whole-circuit runs add up to 21 minutes on 8 cores before the other checks.
      - moderate
-     - Regulation and Dickson runs start near steady state and last 4 us; the regulation window holds
-       about 2.5 us of whole cycles. The start-up and stress benches are cut to 6 us. The re-enable case
-       is a make target outside CI.
-     - CI prints each bench's time. A whole-circuit run costs about 240 to 400 s of one thread per
-       simulated microsecond with eight runs at a time, not the planned 30 s (doc/notes/sim-speed.md). The
-       clean-clone CI check with 13 us start-up and stress benches ran past 120 minutes, so the finding
-       holds and is not fixed; the window is shorter than the planned 4 to 5 us for the same reason.
+     - Regulation and Dickson runs start near steady state and last 5 and 4 us. The start-up and stress
+       benches run 14 us, through settling and the hand-over. The re-enable case is a make target
+       outside CI. phase_gen has no clock, so an idle clock costs little (D5).
+     - CI prints each bench's time and its seconds per simulated microsecond. The clean-clone CI check
+       took 35 minutes on eight cores, over the planned 30 (doc/notes/sim-speed.md), so the
+       finding holds in part.
    * - R10
      - A window of 5 us that is not a whole number of regulation cycles moves efficiency by 0.8 pp.
      - moderate
@@ -195,8 +201,9 @@ Findings of the review of the first whole circuit
      - serious
      - Clockless phase_gen with 119 transistors, static trim shifters of six transistors, four-clock
        soft-start steps (doc/notes/sim-speed.md).
-     - 70 s a simulated microsecond in regulation and 147 to 192 s in start-up, with two to six other
-       runs on the machine. Still over the plan's 30 s, open in signoff/pending (sim_speed).
+     - Clean-clone CI check with eight runs at once: 51 to 56 s a simulated microsecond in regulation,
+       84 to 102 s in start-up and stress, 2,102 s for the whole check. Still over the plan's 30 s, open
+       in signoff/pending (sim_speed).
    * - D6
      - The efficiency measurement counts the energy that the vmid and vpump reservoirs give up while
        they settle, so it reads high.

@@ -16,35 +16,37 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "CI check" marks the `.ci/run` of a clean clone of the present circuit, with the regulation bench of 4 us and start-up and stress benches of 13 us, which took 121 minutes and failed on the start-up and stress rows (the benches are now 6 us); "sim" marks a single `signoff sim` of the same circuit, and "helper config" a `signoff sim` of the comparator's own configuration with reltol=1e-4. Each sign-off run writes its own table (build/signoff/ullboost/spec/table.md).
+Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "CI check" marks the `.ci/run` of a clean clone of the present circuit (2,102 s on eight cores; its only failure, a planted fault whose patch had lost its first lines, is mended, and no circuit or bench changed after it). "sim" marks a single `signoff sim` run of one bench at one corner of the same circuit. Each sign-off run writes its own table (build/signoff/ullboost/spec/table.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.005 V | 6.002 V | 6.004 V | CI check, regulation |
-| ripple peak to peak at 10 uA | 150 mV | 49.0 mV | 47.7 mV | 51.3 mV | CI check, regulation |
-| efficiency at 10 uA | 20% (30% stretch) | 31.4% | 33.4% | 25.1% | CI check, regulation |
-| supply current at 10 uA | | 60.9 uA | 62.9 uA | 70.3 uA | CI check, regulation |
-| largest event step | | 47.5 mV | 45.8 mV | 49.7 mV | CI check, regulation |
-| mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 5.977 to 6.003 V | 5.966 to 6.004 V | 5.970 to 6.002 V | CI check, regulation |
-| efficiency under mismatch, 5 samples a corner | 20% | 22.9 to 25.7% | 23.6 to 34.1% | 15.3 to 21.2%, unmet | CI check, regulation |
-| start-up, enable to within 2% | 15 us | not reached in 13 us, unmet | not reached in 13 us, unmet | not reached in 13 us (4.85 V at 13 us), unmet | CI check, start-up |
-| largest terminal pair at 3.6 V | 3.8 V | no hand-over in 13 us; 4.49 V over the run, unmet | no hand-over in 13 us; 4.42 V over the run, unmet | no hand-over in 13 us; 4.27 V over the run, unmet | CI check, stress; the pairs read from its raw files by a script of the session |
-| supply current with no load | 50 uA at tt | 22.3 uA | | | CI check, quiescent |
-| comparator offset sigma, 30 samples | 4 mV | 0.91 mV | 0.90 mV | 1.28 mV | CI check, comparator |
-| rail phase margin, worst of vfb and load | 45 deg | 63.5 deg | 60.6 deg | 67.3 deg | CI check, rail |
-| vpump at vfb = 0 and 1.2 V | at most 2.5 V | 1.19 and 2.40 V | 1.19 and 2.40 V | 1.19 and 2.39 V | CI check, rail |
-| unregulated output over a Dickson pump | 1.5 V stretch | | 1.43 V | | CI check, dickson |
-| largest pair of a doubler device | 3.8 V | 2.40 V | 2.47 V | 2.33 V | sim, doubler |
-| reverse charge of an output switch | 5% of an event | 3.30% | 3.78% | 1.93% | sim, doubler |
+| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.018 V | 6.016 V | 6.013 V | CI check, regulation |
+| ripple peak to peak at 10 uA | 150 mV | 92.3 mV | 84.7 mV | 59.6 mV | CI check, regulation |
+| efficiency at 10 uA | 20% (30% stretch) | 30.8% | 40.7% | 26.2%, stretch missed | CI check, regulation |
+| supply current at 10 uA | | 61.1 uA | 49.8 uA | 64.3 uA | CI check, regulation |
+| of which rail and pump, generator, comparator and divider, shifters | | 48.1, 2.7, 7.3, 2.0 uA | 39.0, 1.5, 6.4, 1.9 uA | 48.4, 3.7, 8.8, 2.3 uA | CI check, regulation |
+| largest event step | | 44.8 mV | 77.4 mV | 50.9 mV | CI check, regulation |
+| mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 5.995 to 6.027 V | 6.000 to 6.028 V | 5.994 to 6.035 V | CI check, regulation |
+| efficiency under mismatch, 5 samples a corner | | 29.2 to 32.9% | 34.3 to 40.8% | 22.2 to 26.2% | CI check, regulation |
+| start-up, enable to within 2% | 15 us | 6.87 us | 9.66 us | 6.27 us | CI check, startup |
+| overshoot after the hand-over | | 171 mV | 355 mV | 49.5 mV | CI check, startup |
+| largest terminal pair at 3.6 V | 3.8 V | 3.72 V, phase_gen delay cell | 4.94 V, stage 2 reset switch, unmet | 3.71 V, phase_gen delay cell | CI check, stress |
+| supply current with no load | 50 uA at tt | 19.3 uA | | | CI check, quiescent |
+| comparator offset sigma, 30 samples | 4 mV | 0.926 mV | 0.891 mV | 1.460 mV | CI check, comparator |
+| rail phase margin, worst of vfb and load | 45 deg | 68.2 deg | 63.7 deg | 74.8 deg | CI check, rail |
+| vpump at vfb = 0 and 1.2 V | | 1.50 and 2.70 V | 1.61 and 2.81 V | 1.38 and 2.58 V | CI check, rail |
+| unregulated output over a Dickson pump | 1.5 V stretch | | 2.62 V | | CI check, dickson |
+| largest pair of a doubler or driver device, bench supply | | 3.32 V | 3.52 V | 3.62 V | sim, doubler |
+| reverse charge of an output switch | 5% of an event | 3.83% | 4.37% | 3.44% | sim, doubler |
 | controller bench failures | 0 | 0 | | | CI check, logic |
-| controller setup and hold slack, 5% derate | 0 ns | 78.97 and 0.198 ns | | | CI check, flow |
+| controller setup and hold slack, 5% derate | 0 ns | 29.16 and 0.201 ns | | | CI check, flow |
 | controller routing and DRC violations | 0 | 0 | | | CI check, flow |
 
 ![Output and bottom plates in regulation at tt](doc/plots/regulation_tt.png)
 
-The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V; the first decision reports low, so one event at 0.11 us lifts the output to 6.10 V, and from 1.5 us on each event raises it by 15 to 40 mV while the 10 uA load draws it down between events.
+The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V with vmid at 4.3 V and vpump at 2.7 V. The first two events lift the output to 6.17 V, and from 2.2 us on each event raises it by 40 to 50 mV while the 10 uA load draws it down between events. The bottom plates swing between 0 and vpump, about 2.7 V.
 
-Three figures are open in signoff/pending. The output does not reach regulation within the 13 us of the start-up bench at any corner, because the rail holds vpump near vref + vfb, about 1.1 to 1.9 V, while the output is low; so the start-up and stress rows have no figure, and the CI benches are cut to 6 us. Over those runs the comparator's latch input sees 4.27 V from gate to bulk at fast_hot, and a PMOS of phase_gen's rising-edge flop 4.49 V from gate to source at tt, both over the 3.8 V limit. In some mismatch samples the first event draws on vmid and the pump spends the window recovering, which lowers their efficiency to 15.3% at fast_hot (doc/notes/regulation-bench-start.md). The controller's own power, 6.9 uW at the slow and 10.5 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+The stress row is open in signoff/pending. At slow_cold the reset switch of stage 2 sees 4.94 V from gate to bulk in full-rate start-up, where an unrefilled top plate leaves its strobe node low and the strobe, now at vdd swing, takes it 2.5 V below vss (doc/notes/doubler-slow-cold-headroom.md). At tt and fast_hot the largest pair is in phase_gen's first delay cell. The output overshoots its final value after the hand-over by up to 355 mV at slow_cold, and the efficiency figure does not yet count the energy of the vmid and vpump reservoirs; both are open items too. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 
@@ -76,7 +78,7 @@ spice/ullboost.spice holds `ullboost` with these ports and `ullboost_core`, whic
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells as xschem schematics and symbols, drawn by tools/schematic.py from the device list in cells/NAME.py with the reason for each size |
+| cells | leaf cells as xschem schematics and symbols, written by tools/schematic.py from the device list in cells/NAME.py with the reason for each size (not yet drawn by hand, see signoff/pending) |
 | spice | the pump level (two stages, vmid reservoir, drivers) and the top level with the controller in d_cosim |
 | rtl | the controller and its d_cosim wrapper |
 | benches | ngspice testbenches and the measurement scripts that read their waveforms |
@@ -97,7 +99,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time. With eight runs at a time a whole-circuit run costs about 240 to 400 s a simulated microsecond, so CI takes well over its aim of 30 minutes (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 51 to 56 s of one thread in regulation and 84 to 102 s in start-up and stress, so CI takes about 35 minutes on eight cores, over its aim of 30 (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
 
 ## Open items
 

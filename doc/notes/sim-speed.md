@@ -16,6 +16,8 @@ What it gives (schematic, `signoff sim` runs of single benches with two to six o
 | startup, tt | 14 us | 2,395 s | 171 s |
 | startup, slow_cold | 14 us | 2,689 s | 192 s |
 
+In the clean-clone CI check, with eight runs at once, a regulation run of 5 us took 255 to 281 s (51 to 56 s a simulated microsecond at the three nominal corners), a start-up run of 14 us 1,181 to 1,412 s (84 to 101 s) and a stress run of 14 us 1,197 to 1,434 s (85 to 102 s). The whole check took 2,102 s.
+
 A start-up microsecond costs more than a regulating one because the pump runs 20 events a microsecond through most of it, against about 4 in regulation, and every event switches the delay chain, the drivers and both doublers. The idle microsecond before the enable costs little.
 
 What was tried before and is not used:
