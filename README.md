@@ -1,6 +1,6 @@
 # ullboost
 
-ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope and accelerometer front ends of an automotive inertial sensor chip. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on IHP SG13G2 sg13_hv devices and drives 100 pF with 10 uA. Two cascaded all-PMOS six-phase voltage doublers, after the all-PMOS cell in section 4.3.2 of Ismail, *High-Voltage Generation and Drive in Low-Voltage CMOS Technology* (doctoral dissertation, 2015), raise a pump rail of about 2.4 V to 6.0 V. Every gate of the doubler reaches its level in two steps of one rail swing, so no terminal pair sees more than the rail plus a stage drop.
+ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope and accelerometer front ends of an automotive inertial sensor chip. It runs from a 3.0 to 3.6 V supply over -40 to 125 C on IHP SG13G2 sg13_hv devices and drives 100 pF with 10 uA. Two cascaded all-PMOS six-phase voltage doublers, after the all-PMOS cell in section 4.3.2 of Ismail, *High-Voltage Generation and Drive in Low-Voltage CMOS Technology* (doctoral dissertation, 2015), raise a pump rail of about 2.7 V to 6.0 V. Every gate of the doubler reaches its level in two steps of one supply, so no terminal pair sees much more than a supply.
 
 ```
  core domain (vdd_core)          |  pump domain (vdd)
@@ -46,13 +46,13 @@ Every figure below comes from the schematic with estimated wire loads. None come
 
 The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V with vmid at 4.3 V and vpump at 2.7 V. The first two events lift the output to 6.17 V, and from 2.2 us on each event raises it by 40 to 50 mV while the 10 uA load draws it down between events. The bottom plates swing between 0 and vpump, about 2.7 V.
 
-The stress row is open in signoff/pending. At slow_cold the reset switch of stage 2 sees 4.94 V from gate to bulk in full-rate start-up, where an unrefilled top plate leaves its strobe node low and the strobe, now at vdd swing, takes it 2.5 V below vss (doc/notes/doubler-slow-cold-headroom.md). At tt and fast_hot the largest pair is in phase_gen's first delay cell. The output overshoots its final value after the hand-over by up to 355 mV at slow_cold, and the efficiency figure does not yet count the energy of the vmid and vpump reservoirs; both are open items too. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+The stress row is open in signoff/pending. At slow_cold the reset switch of stage 2 sees 4.94 V from gate to bulk in full-rate start-up, where an unrefilled top plate leaves its strobe node low and the strobe, now at vdd swing, takes it 2.5 V below vss (doc/notes/doubler-slow-cold-headroom.md). At tt and fast_hot the largest pair is in phase_gen's first delay cell. The output overshoots its final value after the hand-over by up to 355 mV at slow_cold, and the efficiency figure does not yet count the energy of the vmid and vpump reservoirs. Both are open items too. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Operation
 
 The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
 
-Each granted event flips one of two toggles, toggle[0] on a rising and toggle[1] on a falling clock edge, and phase_gen pumps one event on every change of their exclusive OR. An event moves both doublers by half a cycle. phase_gen derives the six phases from five successively delayed copies of the side bit. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event starts about 2 ns after the toggle reaches phase_gen and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only the comparator and the clock's level shifter.
+Each granted event flips one of two toggles, toggle[0] on a rising and toggle[1] on a falling clock edge, and phase_gen pumps one event on every change of their exclusive OR. An event moves both doublers by half a cycle. phase_gen derives the six phases from five successively delayed copies of the side bit. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event starts about 1 ns after the toggle reaches phase_gen and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only the comparator and the clock's level shifter.
 
 The rail cell regulates vpump to vref + vfb plus about 0.3 V. It is about 1.5 V while the output is low and 2.7 V in regulation at tt, so the first events of a start-up move little charge and stress nothing, while the doublers' gate reset still works at slow_cold. The drivers and the input of stage 1 run from vpump, and the open-circuit output is about three times vpump. The reset strobes reach the doublers at vdd swing.
 
