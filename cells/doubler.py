@@ -38,6 +38,8 @@ for side, (other, plate, boost, strobe) in sides.items():
     cell.wire(f"CWG{side}", gate, "vss", "10f", why="estimated gate wiring")
     cell.wire(f"CWR{side}", reset, "vss", "5f", why="estimated strobe wiring")
 
-cell.pmos("MD", d="vout", g="vout", s="vin", b="vout", w=4, l=0.45,
+cell.pmos("MD", d="vout", g="vout", s="vin", b="nwd", w=4, l=0.45,
           why="precharge diode keeps vout within a threshold of vin")
+cell.pmos("MDI", d="nwd", g="vout", s="vin", b="nwd", w=1, l=0.45, why="well to input while the input is higher")
+cell.pmos("MDO", d="nwd", g="vin", s="vout", b="nwd", w=1, l=0.45, why="well to output")
 cell.wire("CWO", "vout", "vss", "50f", why="estimated output wiring")

@@ -418,15 +418,41 @@ spiceprefix=X}
 C {lab_pin.sym} 1700 1490 0 1 {name=l_MD_d lab=vout}
 C {lab_pin.sym} 1660 1460 0 0 {name=l_MD_g lab=vout}
 C {lab_pin.sym} 1700 1430 0 1 {name=l_MD_s lab=vin}
-C {lab_pin.sym} 1700 1460 0 1 {name=l_MD_b lab=vout}
+C {lab_pin.sym} 1700 1460 0 1 {name=l_MD_b lab=nwd}
 T {l=0.45u w=4u ng=1 m=1
 precharge diode keeps vout within a threshold of vin} 1620 1505 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1460 0 0 {name=CWO
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1460 0 0 {name=MDI
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 2120 1490 0 1 {name=l_MDI_d lab=nwd}
+C {lab_pin.sym} 2080 1460 0 0 {name=l_MDI_g lab=vout}
+C {lab_pin.sym} 2120 1430 0 1 {name=l_MDI_s lab=vin}
+C {lab_pin.sym} 2120 1460 0 1 {name=l_MDI_b lab=nwd}
+T {l=0.45u w=1u ng=1 m=1
+well to input while the input is higher} 2040 1505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1720 0 0 {name=MDO
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1750 0 1 {name=l_MDO_d lab=nwd}
+C {lab_pin.sym} -20 1720 0 0 {name=l_MDO_g lab=vin}
+C {lab_pin.sym} 20 1690 0 1 {name=l_MDO_s lab=vout}
+C {lab_pin.sym} 20 1720 0 1 {name=l_MDO_b lab=nwd}
+T {l=0.45u w=1u ng=1 m=1
+well to output} -60 1765 0 0 0.2 0.2 {}
+C {capa.sym} 420 1720 0 0 {name=CWO
 m=1
 value=50f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 2100 1430 0 0 {name=l_CWO_p lab=vout}
-C {lab_pin.sym} 2100 1490 0 0 {name=l_CWO_m lab=vss}
+C {lab_pin.sym} 420 1690 0 0 {name=l_CWO_p lab=vout}
+C {lab_pin.sym} 420 1750 0 0 {name=l_CWO_m lab=vss}
 T {m=1 value=50f
-estimated output wiring} 2040 1505 0 0 0.2 0.2 {}
+estimated output wiring} 360 1765 0 0 0.2 0.2 {}
