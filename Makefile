@@ -7,9 +7,9 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl saves setup test clean regulate doubler-check reenable
+.PHONY: all netlists schematics rtl saves layout setup test clean regulate doubler-check reenable
 
-all: netlists rtl saves
+all: netlists rtl saves layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,16 @@ rtl: build/ullboost_ctrl
 build/ullboost_ctrl: rtl/ullboost_ctrl.sv rtl/ullboost_ctrl_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -s ullboost_ctrl_cosim -o $@ $^
+
+# drawn cells, each from its own magic script; the script deletes its old output first
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := driver
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s build/layout/$*.gds && test -s $@
 
 # controller bench in icarus, and the controller from rtl to a routed layout
 .PHONY: logic flow

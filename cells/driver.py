@@ -22,4 +22,3 @@ for phase, out, (wp1, wn1), (wp2, wn2), kind in channels:
     cell.nmos(f"MN1{phase}", d=mid, g=phase, s="vss", b="vss", w=wn1, l=0.45, why="first stage")
     cell.pmos(f"MP2{phase}", d=out, g=mid, s="vpump", b="vpump", w=wp2, l=0.45, why=reasons[kind][0])
     cell.nmos(f"MN2{phase}", d=out, g=mid, s="vss", b="vss", w=wn2, l=0.45, why=reasons[kind][1])
-    cell.wire(f"CW{phase}", mid, "vss", "5f", why="estimated inner wiring")
