@@ -32,7 +32,7 @@ build/ullboost_ctrl: rtl/ullboost_ctrl.sv rtl/ullboost_ctrl_cosim.sv
 
 # drawn cells, each from its own magic script; the script deletes its old output first
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := driver
+LAYOUTS := driver doubler
 layout: $(LAYOUTS:%=build/layout/%.mag)
 
 build/layout/%.mag: layout/%.tcl

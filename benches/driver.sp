@@ -9,7 +9,7 @@ vp3 p3 0 pulse(0 {vdd} 25n {tr} {tr} {per/2-10n-tr} {per})
 vp4 p4 0 pulse(0 {vdd} 75n {tr} {tr} {per/2-10n-tr} {per})
 xdut p1 p2 p3 p4 bp_a bp_b g3 g4 vpump 0 driver
 
-* each plate carries the fly capacitors of both stages and their bottom-plate parasitics
+* each plate carries the fly capacitors of both stages, with 0.25 pF each for bottom-plate parasitics and wiring
 cfa bp_a 0 12.5p
 cfb bp_b 0 12.5p
 cbst3 g3 0 0.44p

@@ -10,7 +10,8 @@ for side, (other, plate, boost, strobe) in sides.items():
     top, gate, reset = f"t{side}", f"gi{side}", f"gr{side}"
     well_out, well_in = f"nwo{side}", f"nwi{side}"
 
-    cell.mim(f"CF{side}", top, plate, w=63, l=63, why="6 pF fly capacitor, 28 mV event step on 100 pF")
+    cell.mim(f"CF{side}", top, plate, w=21, l=21, m=9,
+             why="6 pF fly capacitor, 28 mV event step on 100 pF; nine 21 um units, as the kit's MIM generator stops at 30 um")
 
     cell.pmos(f"MO{side}", d=top, g=f"t{other}", s="vout", b=well_out, w=20, l=0.45,
               why="output switch, 1 kOhm so an event settles in 10 ns")
@@ -33,13 +34,8 @@ for side, (other, plate, boost, strobe) in sides.items():
     cell.pmos(f"MTC{side}", d=top, g=top, s="vin", b=well_in, w=1, l=0.45,
               why="clamps the top a threshold below the input, so a top left low refills and its reset node recovers")
 
-    cell.wire(f"CWT{side}", top, "vss", "60f", why="estimated top plate wiring")
-    cell.wire(f"CWB{side}", plate, "vss", "250f", why="estimated bottom plate to substrate, 4% of the fly capacitor")
-    cell.wire(f"CWG{side}", gate, "vss", "10f", why="estimated gate wiring")
-    cell.wire(f"CWR{side}", reset, "vss", "5f", why="estimated strobe wiring")
 
 cell.pmos("MD", d="vout", g="vout", s="vin", b="nwd", w=4, l=0.45,
           why="precharge diode keeps vout within a threshold of vin")
 cell.pmos("MDI", d="nwd", g="vout", s="vin", b="nwd", w=1, l=0.45, why="well to input while the input is higher")
 cell.pmos("MDO", d="nwd", g="vin", s="vout", b="nwd", w=1, l=0.45, why="well to output")
-cell.wire("CWO", "vout", "vss", "50f", why="estimated output wiring")

@@ -34,7 +34,7 @@ proc device {kind w nf x y sx sy} {
         dict set p nf $nf
         dict set p guard 1
         dict set p conn_gates 1
-                dict set p viasrc 0
+        dict set p viasrc 0
         dict set p viadrn 0
         magic::gencell sg13g2::sg13_hv_$kind scratch {*}$p
         set def [instance list celldef scratch]

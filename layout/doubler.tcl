@@ -1,0 +1,206 @@
+# all-PMOS doubler, half a left and half b right of x = 0, shared precharge diode on the axis
+file mkdir build/layout
+cd build/layout
+foreach old [glob -nocomplain doubler*.mag doubler.gds] {file delete $old}
+load doubler -force
+units microns
+snap internal
+
+proc um {value} {return [format "%.3fum" $value]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc label_at {name layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $name center $layer
+    port make
+}
+
+# every generated cell is made once and placed by its centre, so both halves use the same cells
+set cells [dict create]
+proc generated {key generator parameters} {
+    global cells
+    if {![dict exists $cells $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$generator scratch {*}$parameters
+        set def [instance list celldef scratch]
+        select cell scratch
+        delete
+        cellname rename $def "doubler_$key"
+        dict set cells $key "doubler_$key"
+    }
+    return [dict get $cells $key]
+}
+
+proc place {cell x y s} {
+    getcell $cell [expr {$s > 0 ? 0 : "h"}] child 0 0 parent [um $x] [um $y]
+    select clear
+}
+
+# tracks on metal4
+set track_y [dict create own 39.0 other 40.6 gi 42.2 gr 43.8 nwi 45.4 nwo 47.0 vin 48.6 vout 50.2 nwd 51.8]
+
+proc drop_m3 {x from net} {
+    global track_y
+    set y [dict get $track_y $net]
+    rect metal3 [expr {$x - 0.13}] $from [expr {$x + 0.13}] [expr {$y - 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
+}
+
+# pmos in its own well and guard ring, sources on even strips, drains on odd ones;
+# strips drop on metal3 to their tracks, the gate leaves its lower bar on metal2 toward
+# the axis side and drops to its track, the ring drops on metal1 to its bulk track
+set row_y 57.0
+proc pmos {s x gate_x w nf d g src b} {
+    global row_y track_y
+    set p [sg13g2::sg13_hv_pmos_defaults]
+    foreach {key value} [list w $w l 0.45 nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0] {
+        dict set p $key $value
+    }
+    place [generated "p[string map {. p} $w]x$nf" sg13_hv_pmos $p] $x $row_y $s
+    set half [expr {$w / 2.0 - 0.135}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + $s * ($k - $nf / 2.0) * 0.83}]
+        rect metal2 [expr {$cx - 0.13}] [expr {$row_y - $half}] [expr {$cx + 0.13}] [expr {$row_y + $half}]
+        rect via1 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
+        rect via2 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
+        drop_m3 $cx [expr {$row_y + $half}] [expr {$k % 2 == 0 ? $src : $d}]
+    }
+
+    set bar_in [expr {$row_y - $w / 2.0 - 0.075}]
+    set bar_out [expr {$row_y - $w / 2.0 - 0.365}]
+    rect metal2 [expr {$gate_x - $s * 0.15}] $bar_in [expr {$x - $s * $nf * 0.415}] $bar_out
+    set gy [dict get $track_y $g]
+    rect metal2 [expr {$gate_x - 0.15}] $bar_in [expr {$gate_x + 0.15}] [expr {$gy - 0.3}]
+    rect via2 [expr {$gate_x - 0.1}] [expr {$gy - 0.2}] [expr {$gate_x + 0.1}] [expr {$gy + 0.2}]
+    rect metal3 [expr {$gate_x - 0.13}] [expr {$gy - 0.3}] [expr {$gate_x + 0.13}] [expr {$gy + 0.3}]
+    rect via3 [expr {$gate_x - 0.1}] [expr {$gy - 0.2}] [expr {$gate_x + 0.1}] [expr {$gy + 0.2}]
+
+    set edge [expr {$nf * 0.415}]
+    set by [dict get $track_y $b]
+    set tie [expr {$x + $s * ($edge + 1.05)}]
+    rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$row_y - $w / 2.0 - 0.55}] [expr {$x + $s * ($edge + 0.6)}] [expr {$by - 0.25}]
+    rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$by - 0.25}] [expr {$x + $s * ($edge + 1.35)}] [expr {$by + 0.25}]
+    rect metal2 [expr {$tie - 0.25}] [expr {$by - 0.25}] [expr {$tie + 0.25}] [expr {$by + 0.25}]
+    rect metal3 [expr {$tie - 0.25}] [expr {$by - 0.25}] [expr {$tie + 0.25}] [expr {$by + 0.25}]
+    foreach via {via1 via2 via3} {
+        rect $via [expr {$tie - 0.1}] [expr {$by - 0.1}] [expr {$tie + 0.1}] [expr {$by + 0.1}]
+    }
+}
+
+# mim capacitor: its top plate leaves on a TopMetal1 strap to a Metal5 island above the
+# cell's bottom plate, which rises to its track; the bottom plate keeps its port label
+proc mim {s x y side nx net bottom {riser 0.0}} {
+    global track_y
+    set c [sg13g2::cap_cmim_defaults]
+    foreach {key value} [list w $side l $side nx $nx ny $nx] {
+        dict set c $key $value
+    }
+    place [generated "c[string map {. p} $side]x$nx" cap_cmim $c] $x $y $s
+    set h [expr {($nx * $side + ($nx - 1) * 1.8) / 2.0}]
+
+    # TopMetal1 keeps 1.64 um from the plates' own TopMetal1 and 0.6 um from the MIM edges,
+    # so each column leaves on a tab inset from its sides and the tabs meet well above the plates
+    for {set column 0} {$column < $nx} {incr column} {
+        set cx [expr {$x + ($column - ($nx - 1) / 2.0) * ($side + 1.8)}]
+        set inset [expr {$side / 2.0 - 0.7}]
+        rect metal6 [expr {$cx - $inset}] [expr {$y + $h - 1.0}] [expr {$cx + $inset}] [expr {$y + $h + 4.4}]
+    }
+    set span [expr {$nx > 1 ? $h - 0.8 : 1.8}]
+    rect metal6 [expr {$x - $span}] [expr {$y + $h + 1.5}] [expr {$x + $span}] [expr {$y + $h + 4.4}]
+    rect metal5 [expr {$x - 1.5}] [expr {$y + $h + 2.9}] [expr {$x + 1.5}] [expr {$y + $h + 4.4}]
+    rect via5 [expr {$x - 1.0}] [expr {$y + $h + 3.2}] [expr {$x + 1.0}] [expr {$y + $h + 4.0}]
+    set ty [dict get $track_y $net]
+    set rx [expr {$x + $s * $riser}]
+    rect metal5 [expr {$x - 1.5}] [expr {$y + $h + 2.9}] [expr {$rx + $s * 0.6}] [expr {$y + $h + 4.4}]
+    rect metal5 [expr {$rx - 0.6}] [expr {$y + $h + 2.9}] [expr {$rx + 0.6}] [expr {$ty + 0.4}]
+    rect via4 [expr {$rx - 0.5}] [expr {$ty - 0.3}] [expr {$rx + 0.5}] [expr {$ty + 0.3}]
+    if {$nx > 1} {
+        rect metal5 [expr {$x - $h - 0.6}] [expr {$y - $h - 2.9}] [expr {$x + $h + 0.6}] [expr {$y - $h - 0.6}]
+        label_at $bottom metal5 $x [expr {$y - $h - 1.75}]
+    } else {
+        rect metal5 [expr {$x - 1.0}] [expr {$y - $h - 0.6}] [expr {$x + 1.0}] [expr {$y - $h - 0.1}]
+        label_at $bottom metal5 $x [expr {$y - $h - 0.3}]
+    }
+}
+
+# halves
+# devices from the axis outward: name, width, fingers, drain, gate, source, bulk
+set devices {
+    MO 5 4 own other vout nwo
+    MOW 1 1 nwo vout own nwo
+    MOV 1 1 nwo own vout nwo
+    MTC 1 1 own own vin nwi
+    MIW 1 1 nwi vin own nwi
+    MIV 1 1 nwi own vin nwi
+    MI 5 4 own gi vin nwi
+    MF 2 1 gi vin own nwi
+    MR 2 1 gi gr vin nwi
+    MFR 1 1 gr vin own nwi
+}
+set outer 0
+foreach {side boost strobe plate} {a g3 g5 bp_a b g4 g6 bp_b} {
+    set s [expr {$side eq "a" ? -1 : 1}]
+    set cursor 8.2
+    set first_gate 0
+    foreach {name w nf d g src b} $devices {
+        set gate_x [expr {$cursor + 0.15}]
+        if {$first_gate == 0} {set first_gate $gate_x}
+        set x [expr {$gate_x + 0.9 + $nf * 0.415 + 0.59}]
+        pmos $s [expr {$s * $x}] [expr {$s * $gate_x}] $w $nf $d $g $src $b
+        set cursor [expr {$x + $nf * 0.415 + 2.15}]
+    }
+
+    mim $s [expr {$s * 36.2}] 0.0 21 3 own $plate
+    mim $s [expr {$s * 78.7}] 12.0 12 1 gi $boost
+    mim $s [expr {$s * 78.7}] -14.0 5 1 gr $strobe 7.8
+    set outer [expr {max($outer, 87.5, $cursor)}]
+
+    foreach net {gi gr nwi nwo} {
+        set y [dict get $track_y $net]
+        rect metal4 [expr {$s * 8.2}] [expr {$y - 0.4}] [expr {$s * $outer}] [expr {$y + 0.4}]
+    }
+    set y [dict get $track_y own]
+    rect metal4 [expr {$s * 0.9}] [expr {$y - 0.4}] [expr {$s * $outer}] [expr {$y + 0.4}]
+    set y [dict get $track_y other]
+    rect metal4 [expr {$s * 0.9}] [expr {$y - 0.4}] [expr {$s * ($first_gate + 0.6)}] [expr {$y + 0.4}]
+}
+
+# the two top-plate pairs change tracks at the axis: ta on metal3, tb on metal4
+set own [dict get $track_y own]
+set other [dict get $track_y other]
+rect metal4 -0.3 [expr {$own - 0.4}] 0.3 [expr {$other + 0.4}]
+rect metal4 -0.9 [expr {$other - 0.4}] 0.3 [expr {$other + 0.4}]
+rect metal4 -0.3 [expr {$own - 0.4}] 0.9 [expr {$own + 0.4}]
+rect metal3 -1.23 [expr {$own - 0.3}] -0.97 [expr {$other + 0.13}]
+rect metal3 -1.23 [expr {$other - 0.13}] 1.23 [expr {$other + 0.13}]
+rect metal3 0.97 [expr {$other - 0.3}] 1.23 [expr {$other + 0.13}]
+rect via3 -1.2 [expr {$own - 0.2}] -1.0 [expr {$own + 0.2}]
+rect via3 1.0 [expr {$other - 0.2}] 1.2 [expr {$other + 0.2}]
+
+# precharge diode and its well switches on the axis
+pmos 1 -5.5 -7.405 1 1 nwd vout vin nwd
+pmos 1 0.0 -1.905 4 1 vout vout vin nwd
+pmos 1 5.5 3.595 1 1 nwd vin vout nwd
+set y [dict get $track_y nwd]
+rect metal4 -7.6 [expr {$y - 0.4}] 7.6 [expr {$y + 0.4}]
+foreach net {vin vout} {
+    set y [dict get $track_y $net]
+    rect metal4 [expr {-$outer}] [expr {$y - 0.4}] $outer [expr {$y + 0.4}]
+    label_at $net metal4 0 $y
+}
+
+# substrate tie below the fly capacitors
+rect psubdiff -6.0 -39.0 6.0 -38.0
+rect psubdiffcont -5.8 -38.8 5.8 -38.2
+rect metal1 -5.9 -38.9 5.9 -38.1
+label_at vss metal1 0 -38.5
+
+select top cell
+writeall force
+gds write doubler
+quit -noprompt
