@@ -40,6 +40,12 @@ build/layout/%.mag: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s build/layout/$*.gds && test -s $@
 
+# pictures of the drawn cells, through the python that carries the klayout module
+.PHONY: layout-plots
+layout-plots: layout
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE names no python with klayout"; exit 1; }
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; done
+
 # controller bench in icarus, and the controller from rtl to a routed layout
 .PHONY: logic flow
 logic:
