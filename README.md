@@ -48,6 +48,21 @@ The output and the two bottom plates of the regulation bench at tt (CI check, sc
 
 The stress row is open in signoff/pending. At slow_cold the reset switch of stage 2 sees 4.94 V from gate to bulk in full-rate start-up, where an unrefilled top plate leaves its strobe node low and the strobe, now at vdd swing, takes it 2.5 V below vss (doc/notes/doubler-slow-cold-headroom.md). At tt and fast_hot the largest pair is in phase_gen's first delay cell. The output overshoots its final value after the hand-over by up to 355 mV at slow_cold, and the efficiency figure does not yet count the energy of the vmid and vpump reservoirs. Both are open items too. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
+## Layout
+
+The doubler and the driver are drawn in Magic by layout/doubler.tcl and layout/driver.tcl (make layout), which place the kit's generated devices and wire them with explicit paint. Each half of the doubler and each channel of the driver is the mirror image of its partner about the cell's vertical axis, and every PMOS has its own well and guard ring tied to its bulk net. Each fly capacitor is nine 21 um MIM units, because the kit's MIM generator stops at 30 um. Each cell passes DRC, LVS and its own row on signoff/doubler.toml and signoff/driver.toml, extracted with capacitance only.
+
+| Row | Limit | tt | slow_cold | fast_hot | Schematic, worst |
+|---|---|---|---|---|---|
+| driver: slowest bottom-plate rise into 12.5 pF, 10 to 90% | 3 to 8 ns | 5.66 ns | 6.03 ns | 5.77 ns | 6.22 ns |
+| doubler: output charge per event, difference of the halves over their mean | at most 0.3% | 0.016% | 0.017% | 0.016% | 0% |
+
+The planted fault in signoff/doubler.toml leads CFa's top plate round the cell on 300 um of Metal1. It still passes DRC and LVS, and the imbalance rises to 0.97 to 1.11% at the three corners.
+
+![Doubler layout](doc/plots/doubler_layout.png)
+
+![Driver layout](doc/plots/driver_layout.png)
+
 ## Operation
 
 The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
