@@ -63,10 +63,12 @@ def cycle_starts(launches, clock_period):
     return first
 
 
-def whole_cycles(starts, begin, end):
+def whole_cycles(starts, begin, end, least=4):
+    """First and last cycle start inside the window, with at least `least` whole cycles between them."""
     inside = starts[(starts >= begin) & (starts <= end)]
-    if len(inside) < 2:
-        raise MeasureError(f"fewer than two regulation cycle starts between {begin:g} s and {end:g} s")
+    if len(inside) < least + 1:
+        raise MeasureError(f"{max(len(inside) - 1, 0)} whole regulation cycles between {begin:g} s and "
+                           f"{end:g} s, fewer than {least}")
     return inside[0], inside[-1]
 
 
@@ -92,9 +94,30 @@ def efficiency_pct(time, vout, idd, vdd, iload, cload, begin, end):
     energy_in = vdd * _integral(time, idd, begin, end)
     if energy_in <= 0:
         raise MeasureError("supply energy is not positive; check the sign of idd")
-    stored = 0.5 * cload * (np.interp(end, time, vout) ** 2 - np.interp(begin, time, vout) ** 2)
-    energy_out = iload * _integral(time, vout, begin, end) + stored
-    return 100.0 * energy_out / energy_in
+    return 100.0 * output_energy(time, vout, iload, cload, begin, end) / energy_in
+
+
+def output_energy(time, vout, iload, cload, begin, end):
+    return iload * _integral(time, vout, begin, end) + stored_energy(time, vout, cload, begin, end)
+
+
+def stored_energy(time, voltage, capacitance, begin, end):
+    """Energy that a capacitor to ground takes between two times."""
+    return 0.5 * capacitance * (np.interp(end, time, voltage) ** 2 - np.interp(begin, time, voltage) ** 2)
+
+
+def check_reservoirs(time, reservoirs, energy_out, begin, end, share=0.005):
+    """Refuse a window over which an uncounted reservoir gives up or takes energy.
+
+    reservoirs maps a name to (voltage, capacitance).
+    """
+    if energy_out <= 0:
+        raise MeasureError("output energy is not positive")
+    for name, (voltage, capacitance) in reservoirs.items():
+        change = stored_energy(time, voltage, capacitance, begin, end)
+        if abs(change) > share * energy_out:
+            raise MeasureError(f"reservoir {name} changes by {1e12 * change:.3g} pJ over the window, "
+                               f"over {100 * share:g}% of the output energy {1e12 * energy_out:.3g} pJ")
 
 
 def largest_step(time, vout, launches, settle):

@@ -30,6 +30,8 @@ for side, (other, plate, boost, strobe) in sides.items():
              why="38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V")
     cell.pmos(f"MFR{side}", d=reset, g="vin", s=top, b=well_in, w=1, l=0.45,
               why="follower keeps the reset switch off while the top is high")
+    cell.pmos(f"MK{side}", d=reset, g=top, s="vin", b=well_in, w=0.3, l=1,
+              why="weak keeper lifts the reset node to the input while the top is a threshold below it, so a reset node left low from power-up cannot hold the reset switch on")
     cell.pmos(f"MTC{side}", d=top, g=top, s="vin", b=well_in, w=1, l=0.45,
               why="clamps the top a threshold below the input, so a top left low refills and its reset node recovers")
 

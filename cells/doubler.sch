@@ -163,296 +163,322 @@ C {lab_pin.sym} 2120 390 0 1 {name=l_MFRa_s lab=ta}
 C {lab_pin.sym} 2120 420 0 1 {name=l_MFRa_b lab=nwia}
 T {l=0.45u w=1u ng=1 m=1
 follower keeps the reset switch off while the top is high} 2040 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=MTCa
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=MKa
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 710 0 1 {name=l_MKa_d lab=gra}
+C {lab_pin.sym} -20 680 0 0 {name=l_MKa_g lab=ta}
+C {lab_pin.sym} 20 650 0 1 {name=l_MKa_s lab=vin}
+C {lab_pin.sym} 20 680 0 1 {name=l_MKa_b lab=nwia}
+T {l=1u w=0.3u ng=1 m=1
+weak keeper lifts the reset node to the input while the top is a threshold below it, so a reset node left low from power-up cannot hold the reset switch on} -60 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 680 0 0 {name=MTCa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 710 0 1 {name=l_MTCa_d lab=ta}
-C {lab_pin.sym} -20 680 0 0 {name=l_MTCa_g lab=ta}
-C {lab_pin.sym} 20 650 0 1 {name=l_MTCa_s lab=vin}
-C {lab_pin.sym} 20 680 0 1 {name=l_MTCa_b lab=nwia}
+C {lab_pin.sym} 440 710 0 1 {name=l_MTCa_d lab=ta}
+C {lab_pin.sym} 400 680 0 0 {name=l_MTCa_g lab=ta}
+C {lab_pin.sym} 440 650 0 1 {name=l_MTCa_s lab=vin}
+C {lab_pin.sym} 440 680 0 1 {name=l_MTCa_b lab=nwia}
 T {l=0.45u w=1u ng=1 m=1
-clamps the top a threshold below the input, so a top left low refills and its reset node recovers} -60 725 0 0 0.2 0.2 {}
-C {capa.sym} 420 680 0 0 {name=CWTa
+clamps the top a threshold below the input, so a top left low refills and its reset node recovers} 360 725 0 0 0.2 0.2 {}
+C {capa.sym} 840 680 0 0 {name=CWTa
 m=1
 value=60f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 420 650 0 0 {name=l_CWTa_p lab=ta}
-C {lab_pin.sym} 420 710 0 0 {name=l_CWTa_m lab=vss}
+C {lab_pin.sym} 840 650 0 0 {name=l_CWTa_p lab=ta}
+C {lab_pin.sym} 840 710 0 0 {name=l_CWTa_m lab=vss}
 T {m=1 value=60f
-estimated top plate wiring} 360 725 0 0 0.2 0.2 {}
-C {capa.sym} 840 680 0 0 {name=CWBa
+estimated top plate wiring} 780 725 0 0 0.2 0.2 {}
+C {capa.sym} 1260 680 0 0 {name=CWBa
 m=1
 value=250f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 840 650 0 0 {name=l_CWBa_p lab=bp_a}
-C {lab_pin.sym} 840 710 0 0 {name=l_CWBa_m lab=vss}
+C {lab_pin.sym} 1260 650 0 0 {name=l_CWBa_p lab=bp_a}
+C {lab_pin.sym} 1260 710 0 0 {name=l_CWBa_m lab=vss}
 T {m=1 value=250f
-estimated bottom plate to substrate, 4% of the fly capacitor} 780 725 0 0 0.2 0.2 {}
-C {capa.sym} 1260 680 0 0 {name=CWGa
+estimated bottom plate to substrate, 4% of the fly capacitor} 1200 725 0 0 0.2 0.2 {}
+C {capa.sym} 1680 680 0 0 {name=CWGa
 m=1
 value=10f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 1260 650 0 0 {name=l_CWGa_p lab=gia}
-C {lab_pin.sym} 1260 710 0 0 {name=l_CWGa_m lab=vss}
+C {lab_pin.sym} 1680 650 0 0 {name=l_CWGa_p lab=gia}
+C {lab_pin.sym} 1680 710 0 0 {name=l_CWGa_m lab=vss}
 T {m=1 value=10f
-estimated gate wiring} 1200 725 0 0 0.2 0.2 {}
-C {capa.sym} 1680 680 0 0 {name=CWRa
+estimated gate wiring} 1620 725 0 0 0.2 0.2 {}
+C {capa.sym} 2100 680 0 0 {name=CWRa
 m=1
 value=5f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 1680 650 0 0 {name=l_CWRa_p lab=gra}
-C {lab_pin.sym} 1680 710 0 0 {name=l_CWRa_m lab=vss}
+C {lab_pin.sym} 2100 650 0 0 {name=l_CWRa_p lab=gra}
+C {lab_pin.sym} 2100 710 0 0 {name=l_CWRa_m lab=vss}
 T {m=1 value=5f
-estimated strobe wiring} 1620 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 680 0 0 {name=CFb
+estimated strobe wiring} 2040 725 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 940 0 0 {name=CFb
 model=cap_cmim
 w=63e-6
 l=63e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 2100 650 0 0 {name=l_CFb_c0 lab=tb}
-C {lab_pin.sym} 2100 710 0 0 {name=l_CFb_c1 lab=bp_b}
+C {lab_pin.sym} 0 910 0 0 {name=l_CFb_c0 lab=tb}
+C {lab_pin.sym} 0 970 0 0 {name=l_CFb_c1 lab=bp_b}
 T {w=63e-6 l=63e-6 m=1
-6 pF fly capacitor, 28 mV event step on 100 pF} 2040 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 940 0 0 {name=MOb
+6 pF fly capacitor, 28 mV event step on 100 pF} -60 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 940 0 0 {name=MOb
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l_MOb_d lab=tb}
-C {lab_pin.sym} -20 940 0 0 {name=l_MOb_g lab=ta}
-C {lab_pin.sym} 20 910 0 1 {name=l_MOb_s lab=vout}
-C {lab_pin.sym} 20 940 0 1 {name=l_MOb_b lab=nwob}
+C {lab_pin.sym} 440 970 0 1 {name=l_MOb_d lab=tb}
+C {lab_pin.sym} 400 940 0 0 {name=l_MOb_g lab=ta}
+C {lab_pin.sym} 440 910 0 1 {name=l_MOb_s lab=vout}
+C {lab_pin.sym} 440 940 0 1 {name=l_MOb_b lab=nwob}
 T {l=0.45u w=20u ng=1 m=1
-output switch, 1 kOhm so an event settles in 10 ns} -60 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 940 0 0 {name=MOWb
+output switch, 1 kOhm so an event settles in 10 ns} 360 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 940 0 0 {name=MOWb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 970 0 1 {name=l_MOWb_d lab=nwob}
-C {lab_pin.sym} 400 940 0 0 {name=l_MOWb_g lab=vout}
-C {lab_pin.sym} 440 910 0 1 {name=l_MOWb_s lab=tb}
-C {lab_pin.sym} 440 940 0 1 {name=l_MOWb_b lab=nwob}
+C {lab_pin.sym} 860 970 0 1 {name=l_MOWb_d lab=nwob}
+C {lab_pin.sym} 820 940 0 0 {name=l_MOWb_g lab=vout}
+C {lab_pin.sym} 860 910 0 1 {name=l_MOWb_s lab=tb}
+C {lab_pin.sym} 860 940 0 1 {name=l_MOWb_b lab=nwob}
 T {l=0.45u w=1u ng=1 m=1
-well to top plate} 360 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 940 0 0 {name=MOVb
+well to top plate} 780 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 940 0 0 {name=MOVb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l_MOVb_d lab=nwob}
-C {lab_pin.sym} 820 940 0 0 {name=l_MOVb_g lab=tb}
-C {lab_pin.sym} 860 910 0 1 {name=l_MOVb_s lab=vout}
-C {lab_pin.sym} 860 940 0 1 {name=l_MOVb_b lab=nwob}
+C {lab_pin.sym} 1280 970 0 1 {name=l_MOVb_d lab=nwob}
+C {lab_pin.sym} 1240 940 0 0 {name=l_MOVb_g lab=tb}
+C {lab_pin.sym} 1280 910 0 1 {name=l_MOVb_s lab=vout}
+C {lab_pin.sym} 1280 940 0 1 {name=l_MOVb_b lab=nwob}
 T {l=0.45u w=1u ng=1 m=1
-well to output} 780 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 940 0 0 {name=MIb
+well to output} 1200 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 940 0 0 {name=MIb
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 1 {name=l_MIb_d lab=tb}
-C {lab_pin.sym} 1240 940 0 0 {name=l_MIb_g lab=gib}
-C {lab_pin.sym} 1280 910 0 1 {name=l_MIb_s lab=vin}
-C {lab_pin.sym} 1280 940 0 1 {name=l_MIb_b lab=nwib}
+C {lab_pin.sym} 1700 970 0 1 {name=l_MIb_d lab=tb}
+C {lab_pin.sym} 1660 940 0 0 {name=l_MIb_g lab=gib}
+C {lab_pin.sym} 1700 910 0 1 {name=l_MIb_s lab=vin}
+C {lab_pin.sym} 1700 940 0 1 {name=l_MIb_b lab=nwib}
 T {l=0.45u w=20u ng=1 m=1
-input switch, refills a drop of 0.5 V in 10 ns} 1200 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 940 0 0 {name=MIWb
+input switch, refills a drop of 0.5 V in 10 ns} 1620 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 940 0 0 {name=MIWb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l_MIWb_d lab=nwib}
-C {lab_pin.sym} 1660 940 0 0 {name=l_MIWb_g lab=vin}
-C {lab_pin.sym} 1700 910 0 1 {name=l_MIWb_s lab=tb}
-C {lab_pin.sym} 1700 940 0 1 {name=l_MIWb_b lab=nwib}
+C {lab_pin.sym} 2120 970 0 1 {name=l_MIWb_d lab=nwib}
+C {lab_pin.sym} 2080 940 0 0 {name=l_MIWb_g lab=vin}
+C {lab_pin.sym} 2120 910 0 1 {name=l_MIWb_s lab=tb}
+C {lab_pin.sym} 2120 940 0 1 {name=l_MIWb_b lab=nwib}
 T {l=0.45u w=1u ng=1 m=1
-well to top plate} 1620 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 940 0 0 {name=MIVb
+well to top plate} 2040 985 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MIVb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l_MIVb_d lab=nwib}
-C {lab_pin.sym} 2080 940 0 0 {name=l_MIVb_g lab=tb}
-C {lab_pin.sym} 2120 910 0 1 {name=l_MIVb_s lab=vin}
-C {lab_pin.sym} 2120 940 0 1 {name=l_MIVb_b lab=nwib}
+C {lab_pin.sym} 20 1230 0 1 {name=l_MIVb_d lab=nwib}
+C {lab_pin.sym} -20 1200 0 0 {name=l_MIVb_g lab=tb}
+C {lab_pin.sym} 20 1170 0 1 {name=l_MIVb_s lab=vin}
+C {lab_pin.sym} 20 1200 0 1 {name=l_MIVb_b lab=nwib}
 T {l=0.45u w=1u ng=1 m=1
-well to input} 2040 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CBb
+well to input} -60 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1200 0 0 {name=CBb
 model=cap_cmim
 w=12e-6
 l=12e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l_CBb_c0 lab=gib}
-C {lab_pin.sym} 0 1230 0 0 {name=l_CBb_c1 lab=g4}
+C {lab_pin.sym} 420 1170 0 0 {name=l_CBb_c0 lab=gib}
+C {lab_pin.sym} 420 1230 0 0 {name=l_CBb_c1 lab=g4}
 T {w=12e-6 l=12e-6 m=1
-0.22 pF boost, four times the switch gate} -60 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MFb
+0.22 pF boost, four times the switch gate} 360 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MFb
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1230 0 1 {name=l_MFb_d lab=gib}
-C {lab_pin.sym} 400 1200 0 0 {name=l_MFb_g lab=vin}
-C {lab_pin.sym} 440 1170 0 1 {name=l_MFb_s lab=tb}
-C {lab_pin.sym} 440 1200 0 1 {name=l_MFb_b lab=nwib}
+C {lab_pin.sym} 860 1230 0 1 {name=l_MFb_d lab=gib}
+C {lab_pin.sym} 820 1200 0 0 {name=l_MFb_g lab=vin}
+C {lab_pin.sym} 860 1170 0 1 {name=l_MFb_s lab=tb}
+C {lab_pin.sym} 860 1200 0 1 {name=l_MFb_b lab=nwib}
 T {l=0.45u w=2u ng=1 m=1
-follower holds the gate at the top plate while it is high} 360 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MRb
+follower holds the gate at the top plate while it is high} 780 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 1200 0 0 {name=MRb
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 1230 0 1 {name=l_MRb_d lab=gib}
-C {lab_pin.sym} 820 1200 0 0 {name=l_MRb_g lab=grb}
-C {lab_pin.sym} 860 1170 0 1 {name=l_MRb_s lab=vin}
-C {lab_pin.sym} 860 1200 0 1 {name=l_MRb_b lab=nwib}
+C {lab_pin.sym} 1280 1230 0 1 {name=l_MRb_d lab=gib}
+C {lab_pin.sym} 1240 1200 0 0 {name=l_MRb_g lab=grb}
+C {lab_pin.sym} 1280 1170 0 1 {name=l_MRb_s lab=vin}
+C {lab_pin.sym} 1280 1200 0 1 {name=l_MRb_b lab=nwib}
 T {l=0.45u w=2u ng=1 m=1
-resets the gate to the stage input before the boost step} 780 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=CRb
+resets the gate to the stage input before the boost step} 1200 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 1200 0 0 {name=CRb
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 0 {name=l_CRb_c0 lab=grb}
-C {lab_pin.sym} 1260 1230 0 0 {name=l_CRb_c1 lab=g6}
+C {lab_pin.sym} 1680 1170 0 0 {name=l_CRb_c0 lab=grb}
+C {lab_pin.sym} 1680 1230 0 0 {name=l_CRb_c1 lab=g6}
 T {w=5e-6 l=5e-6 m=1
-38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1200 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MFRb
+38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1620 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MFRb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1230 0 1 {name=l_MFRb_d lab=grb}
-C {lab_pin.sym} 1660 1200 0 0 {name=l_MFRb_g lab=vin}
-C {lab_pin.sym} 1700 1170 0 1 {name=l_MFRb_s lab=tb}
-C {lab_pin.sym} 1700 1200 0 1 {name=l_MFRb_b lab=nwib}
+C {lab_pin.sym} 2120 1230 0 1 {name=l_MFRb_d lab=grb}
+C {lab_pin.sym} 2080 1200 0 0 {name=l_MFRb_g lab=vin}
+C {lab_pin.sym} 2120 1170 0 1 {name=l_MFRb_s lab=tb}
+C {lab_pin.sym} 2120 1200 0 1 {name=l_MFRb_b lab=nwib}
 T {l=0.45u w=1u ng=1 m=1
-follower keeps the reset switch off while the top is high} 1620 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MTCb
+follower keeps the reset switch off while the top is high} 2040 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1460 0 0 {name=MKb
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 20 1490 0 1 {name=l_MKb_d lab=grb}
+C {lab_pin.sym} -20 1460 0 0 {name=l_MKb_g lab=tb}
+C {lab_pin.sym} 20 1430 0 1 {name=l_MKb_s lab=vin}
+C {lab_pin.sym} 20 1460 0 1 {name=l_MKb_b lab=nwib}
+T {l=1u w=0.3u ng=1 m=1
+weak keeper lifts the reset node to the input while the top is a threshold below it, so a reset node left low from power-up cannot hold the reset switch on} -60 1505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1460 0 0 {name=MTCb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1230 0 1 {name=l_MTCb_d lab=tb}
-C {lab_pin.sym} 2080 1200 0 0 {name=l_MTCb_g lab=tb}
-C {lab_pin.sym} 2120 1170 0 1 {name=l_MTCb_s lab=vin}
-C {lab_pin.sym} 2120 1200 0 1 {name=l_MTCb_b lab=nwib}
+C {lab_pin.sym} 440 1490 0 1 {name=l_MTCb_d lab=tb}
+C {lab_pin.sym} 400 1460 0 0 {name=l_MTCb_g lab=tb}
+C {lab_pin.sym} 440 1430 0 1 {name=l_MTCb_s lab=vin}
+C {lab_pin.sym} 440 1460 0 1 {name=l_MTCb_b lab=nwib}
 T {l=0.45u w=1u ng=1 m=1
-clamps the top a threshold below the input, so a top left low refills and its reset node recovers} 2040 1245 0 0 0.2 0.2 {}
-C {capa.sym} 0 1460 0 0 {name=CWTb
+clamps the top a threshold below the input, so a top left low refills and its reset node recovers} 360 1505 0 0 0.2 0.2 {}
+C {capa.sym} 840 1460 0 0 {name=CWTb
 m=1
 value=60f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 0 1430 0 0 {name=l_CWTb_p lab=tb}
-C {lab_pin.sym} 0 1490 0 0 {name=l_CWTb_m lab=vss}
+C {lab_pin.sym} 840 1430 0 0 {name=l_CWTb_p lab=tb}
+C {lab_pin.sym} 840 1490 0 0 {name=l_CWTb_m lab=vss}
 T {m=1 value=60f
-estimated top plate wiring} -60 1505 0 0 0.2 0.2 {}
-C {capa.sym} 420 1460 0 0 {name=CWBb
+estimated top plate wiring} 780 1505 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1460 0 0 {name=CWBb
 m=1
 value=250f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 420 1430 0 0 {name=l_CWBb_p lab=bp_b}
-C {lab_pin.sym} 420 1490 0 0 {name=l_CWBb_m lab=vss}
+C {lab_pin.sym} 1260 1430 0 0 {name=l_CWBb_p lab=bp_b}
+C {lab_pin.sym} 1260 1490 0 0 {name=l_CWBb_m lab=vss}
 T {m=1 value=250f
-estimated bottom plate to substrate, 4% of the fly capacitor} 360 1505 0 0 0.2 0.2 {}
-C {capa.sym} 840 1460 0 0 {name=CWGb
+estimated bottom plate to substrate, 4% of the fly capacitor} 1200 1505 0 0 0.2 0.2 {}
+C {capa.sym} 1680 1460 0 0 {name=CWGb
 m=1
 value=10f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 840 1430 0 0 {name=l_CWGb_p lab=gib}
-C {lab_pin.sym} 840 1490 0 0 {name=l_CWGb_m lab=vss}
+C {lab_pin.sym} 1680 1430 0 0 {name=l_CWGb_p lab=gib}
+C {lab_pin.sym} 1680 1490 0 0 {name=l_CWGb_m lab=vss}
 T {m=1 value=10f
-estimated gate wiring} 780 1505 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1460 0 0 {name=CWRb
+estimated gate wiring} 1620 1505 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1460 0 0 {name=CWRb
 m=1
 value=5f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 1260 1430 0 0 {name=l_CWRb_p lab=grb}
-C {lab_pin.sym} 1260 1490 0 0 {name=l_CWRb_m lab=vss}
+C {lab_pin.sym} 2100 1430 0 0 {name=l_CWRb_p lab=grb}
+C {lab_pin.sym} 2100 1490 0 0 {name=l_CWRb_m lab=vss}
 T {m=1 value=5f
-estimated strobe wiring} 1200 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1460 0 0 {name=MD
+estimated strobe wiring} 2040 1505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1720 0 0 {name=MD
 l=0.45u
 w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1490 0 1 {name=l_MD_d lab=vout}
-C {lab_pin.sym} 1660 1460 0 0 {name=l_MD_g lab=vout}
-C {lab_pin.sym} 1700 1430 0 1 {name=l_MD_s lab=vin}
-C {lab_pin.sym} 1700 1460 0 1 {name=l_MD_b lab=nwd}
+C {lab_pin.sym} 20 1750 0 1 {name=l_MD_d lab=vout}
+C {lab_pin.sym} -20 1720 0 0 {name=l_MD_g lab=vout}
+C {lab_pin.sym} 20 1690 0 1 {name=l_MD_s lab=vin}
+C {lab_pin.sym} 20 1720 0 1 {name=l_MD_b lab=nwd}
 T {l=0.45u w=4u ng=1 m=1
-precharge diode keeps vout within a threshold of vin} 1620 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1460 0 0 {name=MDI
+precharge diode keeps vout within a threshold of vin} -60 1765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 1720 0 0 {name=MDI
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1490 0 1 {name=l_MDI_d lab=nwd}
-C {lab_pin.sym} 2080 1460 0 0 {name=l_MDI_g lab=vout}
-C {lab_pin.sym} 2120 1430 0 1 {name=l_MDI_s lab=vin}
-C {lab_pin.sym} 2120 1460 0 1 {name=l_MDI_b lab=nwd}
+C {lab_pin.sym} 440 1750 0 1 {name=l_MDI_d lab=nwd}
+C {lab_pin.sym} 400 1720 0 0 {name=l_MDI_g lab=vout}
+C {lab_pin.sym} 440 1690 0 1 {name=l_MDI_s lab=vin}
+C {lab_pin.sym} 440 1720 0 1 {name=l_MDI_b lab=nwd}
 T {l=0.45u w=1u ng=1 m=1
-well to input while the input is higher} 2040 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1720 0 0 {name=MDO
+well to input while the input is higher} 360 1765 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1720 0 0 {name=MDO
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 1750 0 1 {name=l_MDO_d lab=nwd}
-C {lab_pin.sym} -20 1720 0 0 {name=l_MDO_g lab=vin}
-C {lab_pin.sym} 20 1690 0 1 {name=l_MDO_s lab=vout}
-C {lab_pin.sym} 20 1720 0 1 {name=l_MDO_b lab=nwd}
+C {lab_pin.sym} 860 1750 0 1 {name=l_MDO_d lab=nwd}
+C {lab_pin.sym} 820 1720 0 0 {name=l_MDO_g lab=vin}
+C {lab_pin.sym} 860 1690 0 1 {name=l_MDO_s lab=vout}
+C {lab_pin.sym} 860 1720 0 1 {name=l_MDO_b lab=nwd}
 T {l=0.45u w=1u ng=1 m=1
-well to output} -60 1765 0 0 0.2 0.2 {}
-C {capa.sym} 420 1720 0 0 {name=CWO
+well to output} 780 1765 0 0 0.2 0.2 {}
+C {capa.sym} 1260 1720 0 0 {name=CWO
 m=1
 value=50f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 420 1690 0 0 {name=l_CWO_p lab=vout}
-C {lab_pin.sym} 420 1750 0 0 {name=l_CWO_m lab=vss}
+C {lab_pin.sym} 1260 1690 0 0 {name=l_CWO_p lab=vout}
+C {lab_pin.sym} 1260 1750 0 0 {name=l_CWO_m lab=vss}
 T {m=1 value=50f
-estimated output wiring} 360 1765 0 0 0.2 0.2 {}
+estimated output wiring} 1200 1765 0 0 0.2 0.2 {}

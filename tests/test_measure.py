@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import (MeasureError, cycle_starts, efficiency_pct, event_launches, largest_step, mean,
-                     read_table, ripple, rising_edges, whole_cycles)
+from measure import (MeasureError, check_reservoirs, cycle_starts, efficiency_pct, event_launches, largest_step,
+                     mean, output_energy, read_table, ripple, rising_edges, stored_energy, whole_cycles)
 
 CLOCK = 100e-9
 VDD = 3.3
@@ -92,9 +92,42 @@ def test_cycle_starts_follow_idle_clocks():
     assert np.allclose(cycle_starts(launches, CLOCK), np.array([3.0, 7.0, 9.0]) * CLOCK)
 
 
-def test_whole_cycles_needs_two_starts():
+def test_whole_cycles_needs_four_cycles():
+    starts = np.arange(6) * 0.3e-6
+    assert whole_cycles(starts, 0.0, 1.25e-6) == (0.0, starts[4])
+    with pytest.raises(MeasureError, match="3 whole regulation cycles"):
+        whole_cycles(starts, 0.0, 1.0e-6)
     with pytest.raises(MeasureError):
         whole_cycles(np.array([1e-6]), 0.0, 2e-6)
+
+
+def test_stored_energy_of_a_rising_and_a_falling_capacitor():
+    time = np.array([0.0, 1e-6])
+    assert stored_energy(time, np.array([4.0, 4.1]), 10e-12, 0.0, 1e-6) == pytest.approx(4.05e-12)
+    assert stored_energy(time, np.array([4.1, 4.0]), 10e-12, 0.0, 1e-6) == pytest.approx(-4.05e-12)
+
+
+def test_reservoir_check_refuses_drift_either_way():
+    time = np.linspace(0.0, 4e-6, 401)
+    vout = np.full_like(time, 6.0)
+    energy_out = output_energy(time, vout, ILOAD, CLOAD, 0.0, 4e-6)
+    assert energy_out == pytest.approx(240e-12)
+    # 12 pF at 4.3 V: 10 mV is 0.52 pJ, 0.2% of the output energy, 30 mV is 1.55 pJ, 0.65%
+    for drift in (0.010, -0.010):
+        check_reservoirs(time, {"mid": (4.3 + drift * time / 4e-6, 12e-12)}, energy_out, 0.0, 4e-6)
+    for drift in (0.030, -0.030):
+        with pytest.raises(MeasureError, match="reservoir mid"):
+            check_reservoirs(time, {"mid": (4.3 + drift * time / 4e-6, 12e-12),
+                                    "rail": (np.full_like(time, 2.7), 40e-12)}, energy_out, 0.0, 4e-6)
+    with pytest.raises(MeasureError, match="reservoir rail"):
+        check_reservoirs(time, {"mid": (np.full_like(time, 4.3), 12e-12),
+                                "rail": (2.7 - 0.02 * time / 4e-6, 40e-12)}, energy_out, 0.0, 4e-6)
+
+
+def test_reservoir_check_needs_output_energy():
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        check_reservoirs(time, {"mid": (np.full_like(time, 4.3), 12e-12)}, 0.0, 0.0, 1e-6)
 
 
 def test_rising_edges_ignore_falling_ones():
