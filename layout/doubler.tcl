@@ -55,41 +55,87 @@ proc drop_m3 {x from net} {
 # strips drop on metal3 to their tracks, the gate leaves its lower bar on metal2 toward
 # the axis side and drops to its track, the ring drops on metal1 to its bulk track
 set row_y 57.0
-proc pmos {s x gate_x w nf d g src b} {
+proc pmos {s x gate_x w l nf d g src b} {
     global row_y track_y
+    set half [expr {$w / 2.0 - 0.135}]
+    set narrow [expr {$half < 0.2}]
     set p [sg13g2::sg13_hv_pmos_defaults]
-    foreach {key value} [list w $w l 0.45 nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0] {
+    foreach {key value} [list w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0] {
         dict set p $key $value
     }
-    place [generated "p[string map {. p} $w]x$nf" sg13_hv_pmos $p] $x $row_y $s
-    set half [expr {$w / 2.0 - 0.135}]
+    if {$narrow} {
+        # too narrow for a via on its strips inside a guard ring: the generator's own strip
+        # vias, no ring, and a separate well tap
+        foreach {key value} {guard 0 viasrc 100 viadrn 100 viagate 0} {
+            dict set p $key $value
+        }
+    }
+    place [generated "p[string map {. p} $w]l[string map {. p} $l]x$nf" sg13_hv_pmos $p] $x $row_y $s
+    set pitch [expr {$l + 0.38}]
+    set edge [expr {$nf * $pitch / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
-        set cx [expr {$x + $s * ($k - $nf / 2.0) * 0.83}]
-        rect metal2 [expr {$cx - 0.13}] [expr {$row_y - $half}] [expr {$cx + 0.13}] [expr {$row_y + $half}]
-        rect via1 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
-        rect via2 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
-        drop_m3 $cx [expr {$row_y + $half}] [expr {$k % 2 == 0 ? $src : $d}]
+        set local [expr {($k - $nf / 2.0) * $pitch}]
+        set cx [expr {$x + $s * $local}]
+        if {!$narrow} {
+            rect metal2 [expr {$cx - 0.13}] [expr {$row_y - $half}] [expr {$cx + 0.13}] [expr {$row_y + $half}]
+            rect via1 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
+            rect via2 [expr {$cx - 0.1}] [expr {$row_y - $half + 0.06}] [expr {$cx + 0.1}] [expr {$row_y + $half - 0.06}]
+            drop_m3 $cx [expr {$row_y + $half}] [expr {$k % 2 == 0 ? $src : $d}]
+        } else {
+            # the generator's strip via has too little metal for the minimum areas, so it grows outward
+            set out [expr {$s * ($local < 0 ? -1 : 1)}]
+            rect metal1 $cx [expr {$row_y - 0.105}] [expr {$cx + $out * 0.55}] [expr {$row_y + 0.105}]
+            set vx [expr {$cx + $out * 0.55}]
+            rect metal2 [expr {$cx - $out * 0.1}] [expr {$row_y - 0.145}] [expr {$cx + $out * 0.75}] [expr {$row_y + 0.145}]
+            rect via2 [expr {$vx - 0.1}] [expr {$row_y - 0.1}] [expr {$vx + 0.1}] [expr {$row_y + 0.1}]
+            drop_m3 $vx [expr {$row_y + 0.16}] [expr {$k % 2 == 0 ? $src : $d}]
+        }
     }
 
     set bar_in [expr {$row_y - $w / 2.0 - 0.075}]
     set bar_out [expr {$row_y - $w / 2.0 - 0.365}]
-    rect metal2 [expr {$gate_x - $s * 0.15}] $bar_in [expr {$x - $s * $nf * 0.415}] $bar_out
+    if {$narrow} {
+        # the lower gate bar is metal1 only: widen it under a via and leave below the strips
+        set bar [expr {$row_y - $w / 2.0 - 0.14}]
+        rect metal1 [expr {$x - 0.3}] [expr {$bar - 0.26}] [expr {$x + 0.3}] $bar
+        rect via1 [expr {$x - 0.1}] [expr {$bar - 0.23}] [expr {$x + 0.1}] [expr {$bar - 0.03}]
+        rect metal2 [expr {$x - 0.3}] [expr {$bar - 0.5}] [expr {$x + 0.3}] $bar
+        set bar_in [expr {$bar - 0.2}]
+        set bar_out [expr {$bar - 0.5}]
+        set bar_end [expr {$x + $s * 0.3}]
+    } else {
+        set bar_end [expr {$x - $s * $edge}]
+    }
+    rect metal2 [expr {$gate_x - $s * 0.15}] $bar_in $bar_end $bar_out
     set gy [dict get $track_y $g]
     rect metal2 [expr {$gate_x - 0.15}] $bar_in [expr {$gate_x + 0.15}] [expr {$gy - 0.3}]
     rect via2 [expr {$gate_x - 0.1}] [expr {$gy - 0.2}] [expr {$gate_x + 0.1}] [expr {$gy + 0.2}]
     rect metal3 [expr {$gate_x - 0.13}] [expr {$gy - 0.3}] [expr {$gate_x + 0.13}] [expr {$gy + 0.3}]
     rect via3 [expr {$gate_x - 0.1}] [expr {$gy - 0.2}] [expr {$gate_x + 0.1}] [expr {$gy + 0.2}]
 
-    set edge [expr {$nf * 0.415}]
     set by [dict get $track_y $b]
-    set tie [expr {$x + $s * ($edge + 1.05)}]
-    rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$row_y - $w / 2.0 - 0.55}] [expr {$x + $s * ($edge + 0.6)}] [expr {$by - 0.25}]
-    rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$by - 0.25}] [expr {$x + $s * ($edge + 1.35)}] [expr {$by + 0.25}]
+    if {$narrow} {
+        # well tap 1 um wide beside the device, in a well stretched over it
+        set tap [expr {$x + $s * ($edge + 1.8)}]
+        rect nwell [expr {$x + $s * $edge}] [expr {$row_y - 1.2}] [expr {$tap + $s * 1.2}] [expr {$row_y + 1.2}]
+        rect nsubdiff [expr {$tap - 0.5}] [expr {$row_y - 0.5}] [expr {$tap + 0.5}] [expr {$row_y + 0.5}]
+        rect nsubdiffcont [expr {$tap - 0.4}] [expr {$row_y - 0.4}] [expr {$tap + 0.4}] [expr {$row_y + 0.4}]
+        rect metal1 [expr {$tap - 0.45}] [expr {$row_y - 0.45}] [expr {$tap + 0.45}] [expr {$row_y + 0.45}]
+        rect metal1 [expr {$tap - 0.25}] [expr {$row_y - 0.45}] [expr {$tap + 0.25}] [expr {$by - 0.25}]
+        set tie $tap
+        set gap 2.0
+    } else {
+        set gap 1.05
+        set tie [expr {$x + $s * ($edge + $gap)}]
+        rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$row_y - $w / 2.0 - 0.55}] [expr {$x + $s * ($edge + 0.6)}] [expr {$by - 0.25}]
+        rect metal1 [expr {$x + $s * ($edge + 0.3)}] [expr {$by - 0.25}] [expr {$x + $s * ($edge + $gap + 0.3)}] [expr {$by + 0.25}]
+    }
     rect metal2 [expr {$tie - 0.25}] [expr {$by - 0.25}] [expr {$tie + 0.25}] [expr {$by + 0.25}]
     rect metal3 [expr {$tie - 0.25}] [expr {$by - 0.25}] [expr {$tie + 0.25}] [expr {$by + 0.25}]
     foreach via {via1 via2 via3} {
         rect $via [expr {$tie - 0.1}] [expr {$by - 0.1}] [expr {$tie + 0.1}] [expr {$by + 0.1}]
     }
+    return [expr {$s * $x + $edge + $gap + 1.1}]
 }
 
 # mim capacitor: its top plate leaves on a TopMetal1 strap to a Metal5 island above the
@@ -129,30 +175,30 @@ proc mim {s x y side nx net bottom {riser 0.0}} {
 }
 
 # halves
-# devices from the axis outward: name, width, fingers, drain, gate, source, bulk
+# devices from the axis outward: name, width, length, fingers, drain, gate, source, bulk
 set devices {
-    MO 5 4 own other vout nwo
-    MOW 1 1 nwo vout own nwo
-    MOV 1 1 nwo own vout nwo
-    MTC 1 1 own own vin nwi
-    MIW 1 1 nwi vin own nwi
-    MIV 1 1 nwi own vin nwi
-    MI 5 4 own gi vin nwi
-    MF 2 1 gi vin own nwi
-    MR 2 1 gi gr vin nwi
-    MFR 1 1 gr vin own nwi
+    MO 5 0.45 4 own other vout nwo
+    MOW 1 0.45 1 nwo vout own nwo
+    MOV 1 0.45 1 nwo own vout nwo
+    MTC 1 0.45 1 own own vin nwi
+    MIW 1 0.45 1 nwi vin own nwi
+    MIV 1 0.45 1 nwi own vin nwi
+    MI 5 0.45 4 own gi vin nwi
+    MF 2 0.45 1 gi vin own nwi
+    MR 2 0.45 1 gi gr vin nwi
+    MFR 1 0.45 1 gr vin own nwi
+    MK 0.3 1 1 gr own vin nwi
 }
 set outer 0
 foreach {side boost strobe plate} {a g3 g5 bp_a b g4 g6 bp_b} {
     set s [expr {$side eq "a" ? -1 : 1}]
     set cursor 8.2
     set first_gate 0
-    foreach {name w nf d g src b} $devices {
+    foreach {name w l nf d g src b} $devices {
         set gate_x [expr {$cursor + 0.15}]
         if {$first_gate == 0} {set first_gate $gate_x}
-        set x [expr {$gate_x + 0.9 + $nf * 0.415 + 0.59}]
-        pmos $s [expr {$s * $x}] [expr {$s * $gate_x}] $w $nf $d $g $src $b
-        set cursor [expr {$x + $nf * 0.415 + 2.15}]
+        set x [expr {$gate_x + 0.9 + $nf * ($l + 0.38) / 2.0 + 0.59}]
+        set cursor [pmos $s [expr {$s * $x}] [expr {$s * $gate_x}] $w $l $nf $d $g $src $b]
     }
 
     mim $s [expr {$s * 36.2}] 0.0 21 3 own $plate
@@ -183,9 +229,9 @@ rect via3 -1.2 [expr {$own - 0.2}] -1.0 [expr {$own + 0.2}]
 rect via3 1.0 [expr {$other - 0.2}] 1.2 [expr {$other + 0.2}]
 
 # precharge diode and its well switches on the axis
-pmos 1 -5.5 -7.405 1 1 nwd vout vin nwd
-pmos 1 0.0 -1.905 4 1 vout vout vin nwd
-pmos 1 5.5 3.595 1 1 nwd vin vout nwd
+pmos 1 -5.5 -7.405 1 0.45 1 nwd vout vin nwd
+pmos 1 0.0 -1.905 4 0.45 1 vout vout vin nwd
+pmos 1 5.5 3.595 1 0.45 1 nwd vin vout nwd
 set y [dict get $track_y nwd]
 rect metal4 -7.6 [expr {$y - 0.4}] 7.6 [expr {$y + 0.4}]
 foreach net {vin vout} {

@@ -57,7 +57,7 @@ The doubler and the driver are drawn in Magic by layout/doubler.tcl and layout/d
 | driver: slowest bottom-plate rise into 12.5 pF, 10 to 90% | 3 to 8 ns | 5.66 ns | 6.03 ns | 5.77 ns | 6.22 ns |
 | doubler: output charge per event, difference of the halves over their mean | at most 0.3% | 0.016% | 0.017% | 0.016% | 0% |
 
-The planted fault in signoff/doubler.toml leads CFa's top plate round the cell on 300 um of Metal1. It still passes DRC and LVS, and the imbalance rises to 0.97 to 1.11% at the three corners.
+The planted fault in signoff/doubler.toml leads CFa's top plate round the cell on 300 um of Metal1. It still passes DRC and LVS, and the imbalance rises to 0.96 to 1.11% at the three corners.
 
 ![Doubler layout](doc/plots/doubler_layout.png)
 
