@@ -51,9 +51,7 @@ proc drop_m3 {x from net} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] [expr {$y + 0.2}]
 }
 
-# pmos in its own well and guard ring, sources on even strips, drains on odd ones;
-# strips drop on metal3 to their tracks, the gate leaves its lower bar on metal2 toward
-# the axis side and drops to its track, the ring drops on metal1 to its bulk track
+# sources take the even strips and drains the odd ones, each dropping on metal3 to its track
 set row_y 57.0
 proc pmos {s x gate_x w l nf d g src b} {
     global row_y track_y
@@ -64,8 +62,8 @@ proc pmos {s x gate_x w l nf d g src b} {
         dict set p $key $value
     }
     if {$narrow} {
-        # too narrow for a via on its strips inside a guard ring: the generator's own strip
-        # vias, no ring, and a separate well tap
+        # a strip this narrow has no room for a via inside a guard ring, so the generator
+        # places its own strip vias and the well gets a tap beside the device
         foreach {key value} {guard 0 viasrc 100 viadrn 100 viagate 0} {
             dict set p $key $value
         }
@@ -95,7 +93,7 @@ proc pmos {s x gate_x w l nf d g src b} {
     set bar_in [expr {$row_y - $w / 2.0 - 0.075}]
     set bar_out [expr {$row_y - $w / 2.0 - 0.365}]
     if {$narrow} {
-        # the lower gate bar is metal1 only: widen it under a via and leave below the strips
+        # the lower gate bar is only metal1 here, so it widens under a via and leaves below the strips
         set bar [expr {$row_y - $w / 2.0 - 0.14}]
         rect metal1 [expr {$x - 0.3}] [expr {$bar - 0.26}] [expr {$x + 0.3}] $bar
         rect via1 [expr {$x - 0.1}] [expr {$bar - 0.23}] [expr {$x + 0.1}] [expr {$bar - 0.03}]
@@ -138,8 +136,7 @@ proc pmos {s x gate_x w l nf d g src b} {
     return [expr {$s * $x + $edge + $gap + 1.1}]
 }
 
-# mim capacitor: its top plate leaves on a TopMetal1 strap to a Metal5 island above the
-# cell's bottom plate, which rises to its track; the bottom plate keeps its port label
+# the top plate leaves on TopMetal1 for a Metal5 island above the bottom plate, which rises to its track
 proc mim {s x y side nx net bottom {riser 0.0}} {
     global track_y
     set c [sg13g2::cap_cmim_defaults]
@@ -175,7 +172,7 @@ proc mim {s x y side nx net bottom {riser 0.0}} {
 }
 
 # halves
-# devices from the axis outward: name, width, length, fingers, drain, gate, source, bulk
+# devices from the axis outward, by name, width, length, fingers, drain, gate, source and bulk
 set devices {
     MO 5 0.45 4 own other vout nwo
     MOW 1 0.45 1 nwo vout own nwo
@@ -216,7 +213,7 @@ foreach {side boost strobe plate} {a g3 g5 bp_a b g4 g6 bp_b} {
     rect metal4 [expr {$s * 0.9}] [expr {$y - 0.4}] [expr {$s * ($first_gate + 0.6)}] [expr {$y + 0.4}]
 }
 
-# the two top-plate pairs change tracks at the axis: ta on metal3, tb on metal4
+# ta and tb swap tracks at the axis, ta crossing on metal3 and tb on metal4
 set own [dict get $track_y own]
 set other [dict get $track_y other]
 rect metal4 -0.3 [expr {$own - 0.4}] 0.3 [expr {$other + 0.4}]

@@ -52,7 +52,7 @@ proc device {kind w nf x y sx sy} {
 # the generator's fingers sit 0.83 um apart and its gate bars lie on metal2 across both ends
 proc strip_x {k nf} {return [expr {($k - $nf / 2.0) * 0.83}]}
 
-# one inverter: pmos above, nmos flipped below, drains down or up to a bus at y = bus
+# one inverter, its pmos above and its nmos flipped below, with both drains on a bus between them
 proc inverter {s x gate_x pw pnf nw nnf bus rail_p rail_n bus_end} {
     global yp yn
     device pmos $pw $pnf $x $yp $s 1
@@ -69,7 +69,7 @@ proc inverter {s x gate_x pw pnf nw nnf bus rail_p rail_n bus_end} {
                 rect via2 [expr {$cx - 0.1}] [expr {$yc - $half + 0.06}] [expr {$cx + 0.1}] [expr {$yc + $half - 0.06}]
                 set vx $cx
             } else {
-                # too short a strip for a via stack: step out sideways on metal2
+                # a strip this short has no room for a via stack, so it steps out sideways on metal2
                 set out [expr {$local < 0 ? -1 : 1}]
                 set vx [expr {$cx + $s * $out * 0.45}]
                 rect metal2 [expr {$cx - $s * $out * 0.145}] [expr {$yc - $half}] [expr {$vx + $s * $out * 0.15}] [expr {$yc + $half}]
@@ -109,7 +109,7 @@ set bus 0.0
 set vpump_y 12.0
 set vss_y -10.0
 
-# each channel: input, output, pmos and nmos of both stages (w, fingers)
+# per channel the input, the output, and the pmos and nmos of both stages as width and fingers
 set channels {
     a {p1 bp_a {4 1 2 1} {6 8 4 2} p3 g3 {1 1 0.5 1} {4 1 2 1}}
     b {p2 bp_b {4 1 2 1} {6 8 4 2} p4 g4 {1 1 0.5 1} {4 1 2 1}}
