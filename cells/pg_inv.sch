@@ -4,43 +4,55 @@ K {}
 V {}
 S {}
 E {}
-T {pg_inv: drawn by tools/schematic.py from cells/pg_inv.py} 0 -140 0 0 0.4 0.4 {}
-C {ipin.sym} -300 40 0 0 {name=p0 lab=in}
-C {opin.sym} -300 70 0 0 {name=p1 lab=out}
-C {iopin.sym} -300 100 0 0 {name=p2 lab=vdd}
-C {iopin.sym} -300 130 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 120 0 0 {name=M1
+T {pg_inv} 80 -230 0 0 0.4 0.4 {}
+T {minimum hv length, balanced edges} 300 -75 0 0 0.2 0.2 {}
+T {minimum hv device} 300 45 0 0 0.2 0.2 {}
+T {estimated wire load} 560 85 0 0 0.2 0.2 {}
+N 80 -140 220 -140 {lab=vdd}
+N 220 -140 230 -140 {lab=vdd}
+N 220 -140 220 -90 {lab=vdd}
+N 230 -140 230 -60 {lab=vdd}
+N 220 -60 230 -60 {lab=vdd}
+N 80 0 160 0 {lab=in}
+N 160 -60 160 0 {lab=in}
+N 160 0 160 60 {lab=in}
+N 160 -60 180 -60 {lab=in}
+N 160 60 180 60 {lab=in}
+N 220 -30 220 0 {lab=out}
+N 220 0 220 30 {lab=out}
+N 220 0 540 0 {lab=out}
+N 540 0 600 0 {lab=out}
+N 540 0 540 30 {lab=out}
+N 220 60 230 60 {lab=vss}
+N 230 60 230 140 {lab=vss}
+N 220 90 220 140 {lab=vss}
+N 80 140 220 140 {lab=vss}
+N 220 140 230 140 {lab=vss}
+N 230 140 540 140 {lab=vss}
+N 540 90 540 140 {lab=vss}
+C {ipin.sym} 80 0 0 0 {name=p0 lab=in}
+C {opin.sym} 600 0 0 0 {name=p1 lab=out}
+C {iopin.sym} 80 -140 0 1 {name=p2 lab=vdd}
+C {iopin.sym} 80 140 0 1 {name=p3 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=M1
 l=0.45u
 w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 150 0 1 {name=l_M1_d lab=out}
-C {lab_pin.sym} -20 120 0 0 {name=l_M1_g lab=in}
-C {lab_pin.sym} 20 90 0 1 {name=l_M1_s lab=vdd}
-C {lab_pin.sym} 20 120 0 1 {name=l_M1_b lab=vdd}
-T {l=0.45u w=0.6u ng=1 m=1
-minimum hv length, balanced edges} -60 165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 120 0 0 {name=M2
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=M2
 l=0.45u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 440 90 0 1 {name=l_M2_d lab=out}
-C {lab_pin.sym} 400 120 0 0 {name=l_M2_g lab=in}
-C {lab_pin.sym} 440 150 0 1 {name=l_M2_s lab=vss}
-C {lab_pin.sym} 440 120 0 1 {name=l_M2_b lab=vss}
-T {l=0.45u w=0.3u ng=1 m=1
-minimum hv device} 360 165 0 0 0.2 0.2 {}
-C {capa.sym} 840 120 0 0 {name=CW1
+spiceprefix=X
+}
+C {capa.sym} 540 60 0 0 {name=CW1
 m=1
 value=3f
 footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 840 90 0 0 {name=l_CW1_p lab=out}
-C {lab_pin.sym} 840 150 0 0 {name=l_CW1_m lab=vss}
-T {m=1 value=3f
-estimated wire load} 780 165 0 0 0.2 0.2 {}
+device=wire_estimate
+}
