@@ -4,74 +4,103 @@ K {}
 V {}
 S {}
 E {}
-T {pg_mux: drawn by tools/schematic.py from cells/pg_mux.py} 0 -140 0 0 0.4 0.4 {}
-T {out follows zero while sel is low and one while sel is high, through transmission gates,} 0 -110 0 0 0.25 0.25 {}
-T {so the output is always driven and the gate has no series stack} 0 -90 0 0 0.25 0.25 {}
-C {ipin.sym} -300 80 0 0 {name=p0 lab=sel}
-C {ipin.sym} -300 110 0 0 {name=p1 lab=sel_b}
-C {ipin.sym} -300 140 0 0 {name=p2 lab=zero}
-C {ipin.sym} -300 170 0 0 {name=p3 lab=one}
-C {opin.sym} -300 200 0 0 {name=p4 lab=out}
-C {iopin.sym} -300 230 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 260 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=M1
+T {pg_mux} 100 -340 0 0 0.4 0.4 {}
+T {out follows zero while sel is low and one while sel is high, through transmission gates,
+so the output is always driven and the gate has no series stack.} 100 -290 0 0 0.25 0.25 {}
+T {twice the NMOS width
+for equal conductance} 410 -85 0 0 0.2 0.2 {}
+T {minimum hv
+transmission gate} 410 35 0 0 0.2 0.2 {}
+T {twice the NMOS width
+for equal conductance} 810 -85 0 0 0.2 0.2 {}
+T {minimum hv
+transmission gate} 810 35 0 0 0.2 0.2 {}
+T {estimated wire load} 1040 85 0 0 0.2 0.2 {}
+T {zero side} 250 -150 0 0 0.25 0.25 {}
+T {one side} 620 -150 0 0 0.25 0.25 {}
+N 100 -180 330 -180 {lab=vdd}
+N 330 -180 730 -180 {lab=vdd}
+N 330 -180 330 -60 {lab=vdd}
+N 320 -60 330 -60 {lab=vdd}
+N 730 -180 730 -60 {lab=vdd}
+N 720 -60 730 -60 {lab=vdd}
+N 100 -60 280 -60 {lab=sel}
+N 100 60 280 60 {lab=sel_b}
+N 620 -60 680 -60 {lab=sel_b}
+N 620 60 680 60 {lab=sel}
+N 100 0 240 0 {lab=zero}
+N 240 -110 240 0 {lab=zero}
+N 240 0 240 110 {lab=zero}
+N 240 -110 320 -110 {lab=zero}
+N 320 -110 320 -90 {lab=zero}
+N 240 110 320 110 {lab=zero}
+N 320 90 320 110 {lab=zero}
+N 480 -110 560 -110 {lab=one}
+N 560 -110 720 -110 {lab=one}
+N 560 -110 560 110 {lab=one}
+N 720 -110 720 -90 {lab=one}
+N 560 110 720 110 {lab=one}
+N 720 90 720 110 {lab=one}
+N 320 -30 320 0 {lab=out}
+N 320 0 320 30 {lab=out}
+N 320 0 720 0 {lab=out}
+N 720 -30 720 0 {lab=out}
+N 720 0 720 30 {lab=out}
+N 720 0 1020 0 {lab=out}
+N 1020 0 1100 0 {lab=out}
+N 1020 0 1020 30 {lab=out}
+N 320 60 330 60 {lab=vss}
+N 330 60 330 180 {lab=vss}
+N 720 60 730 60 {lab=vss}
+N 730 60 730 180 {lab=vss}
+N 100 180 330 180 {lab=vss}
+N 330 180 730 180 {lab=vss}
+N 730 180 1020 180 {lab=vss}
+N 1020 90 1020 180 {lab=vss}
+C {ipin.sym} 100 -60 0 0 {name=p0 lab=sel}
+C {ipin.sym} 100 60 0 0 {name=p1 lab=sel_b}
+C {ipin.sym} 100 0 0 0 {name=p2 lab=zero}
+C {ipin.sym} 480 -110 0 0 {name=p3 lab=one}
+C {opin.sym} 1100 0 0 0 {name=p4 lab=out}
+C {iopin.sym} 100 -180 0 1 {name=p5 lab=vdd}
+C {iopin.sym} 100 180 0 1 {name=p6 lab=vss}
+C {lab_pin.sym} 620 -60 0 0 {name=l1 lab=sel_b}
+C {lab_pin.sym} 620 60 0 0 {name=l2 lab=sel}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 60 0 0 {name=M1
 l=0.45u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 130 0 1 {name=l_M1_d lab=out}
-C {lab_pin.sym} -20 160 0 0 {name=l_M1_g lab=sel_b}
-C {lab_pin.sym} 20 190 0 1 {name=l_M1_s lab=zero}
-C {lab_pin.sym} 20 160 0 1 {name=l_M1_b lab=vss}
-T {l=0.45u w=0.3u ng=1 m=1
-minimum hv transmission gate} -60 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=M2
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -60 0 0 {name=M2
 l=0.45u
 w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 190 0 1 {name=l_M2_d lab=out}
-C {lab_pin.sym} 400 160 0 0 {name=l_M2_g lab=sel}
-C {lab_pin.sym} 440 130 0 1 {name=l_M2_s lab=zero}
-C {lab_pin.sym} 440 160 0 1 {name=l_M2_b lab=vdd}
-T {l=0.45u w=0.6u ng=1 m=1
-twice the NMOS width for equal conductance} 360 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 160 0 0 {name=M3
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 60 0 0 {name=M3
 l=0.45u
 w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 860 130 0 1 {name=l_M3_d lab=out}
-C {lab_pin.sym} 820 160 0 0 {name=l_M3_g lab=sel}
-C {lab_pin.sym} 860 190 0 1 {name=l_M3_s lab=one}
-C {lab_pin.sym} 860 160 0 1 {name=l_M3_b lab=vss}
-T {l=0.45u w=0.3u ng=1 m=1
-minimum hv transmission gate} 780 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=M4
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -60 0 0 {name=M4
 l=0.45u
 w=0.6u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 190 0 1 {name=l_M4_d lab=out}
-C {lab_pin.sym} 1240 160 0 0 {name=l_M4_g lab=sel_b}
-C {lab_pin.sym} 1280 130 0 1 {name=l_M4_s lab=one}
-C {lab_pin.sym} 1280 160 0 1 {name=l_M4_b lab=vdd}
-T {l=0.45u w=0.6u ng=1 m=1
-twice the NMOS width for equal conductance} 1200 205 0 0 0.2 0.2 {}
-C {capa.sym} 1680 160 0 0 {name=CW1
+spiceprefix=X
+}
+C {capa.sym} 1020 60 0 0 {name=CW1
 m=1
 value=2f
 footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 1680 130 0 0 {name=l_CW1_p lab=out}
-C {lab_pin.sym} 1680 190 0 0 {name=l_CW1_m lab=vss}
-T {m=1 value=2f
-estimated wire load} 1620 205 0 0 0.2 0.2 {}
+device=wire_estimate
+}
