@@ -4,455 +4,582 @@ K {}
 V {}
 S {}
 E {}
-T {doubler: drawn by tools/schematic.py from cells/doubler.py} 0 -140 0 0 0.4 0.4 {}
-T {all-PMOS six-phase doubler, after the all-PMOS cell of Ismail (2015), section 4.3.2} 0 -110 0 0 0.25 0.25 {}
-T {every well is switched to the higher of its device's two channel nodes} 0 -90 0 0 0.25 0.25 {}
-C {iopin.sym} -300 80 0 0 {name=p0 lab=vin}
-C {iopin.sym} -300 110 0 0 {name=p1 lab=vout}
-C {ipin.sym} -300 140 0 0 {name=p2 lab=bp_a}
-C {ipin.sym} -300 170 0 0 {name=p3 lab=bp_b}
-C {ipin.sym} -300 200 0 0 {name=p4 lab=g3}
-C {ipin.sym} -300 230 0 0 {name=p5 lab=g4}
-C {ipin.sym} -300 260 0 0 {name=p6 lab=g5}
-C {ipin.sym} -300 290 0 0 {name=p7 lab=g6}
-C {iopin.sym} -300 320 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=CFa
+T {doubler} 100 -1700 0 0 0.4 0.4 {}
+T {All-PMOS six-phase doubler, after the all-PMOS cell of Ismail (2015), section 4.3.2.
+Every well is switched to the higher of its device's two channel nodes.} 100 -1650 0 0 0.25 0.25 {}
+T {side a} 100 -1520 0 0 0.3 0.3 {}
+T {side b} 4900 -1520 0 1 0.3 0.3 {}
+T {precharge diode} 2320 -1520 0 0 0.3 0.3 {}
+T {estimated wire loads} 1640 -380 0 0 0.3 0.3 {}
+T {well to output} 100 -1085 0 0 0.2 0.2 {}
+T {well to top plate} 100 -945 0 0 0.2 0.2 {}
+T {output switch, 1 kOhm so
+an event settles in 10 ns} 720 -1060 0 0 0.2 0.2 {}
+T {well to input} 880 -1015 0 0 0.2 0.2 {}
+T {well to top plate} 880 -875 0 0 0.2 0.2 {}
+T {input switch, refills
+a drop of 0.5 V in 10 ns} 1440 -1060 0 0 0.2 0.2 {}
+T {resets the gate to the stage
+input before the boost step} 1500 -1190 0 0 0.2 0.2 {}
+T {38 fF strobe, ten times the reset gate.
+The strobe swings vdd, because one vpump
+step cannot pull the gate below two
+thresholds at 1.2 V} 1760 -1235 0 0 0.2 0.2 {}
+T {0.22 pF boost, four times
+the switch gate} 1380 -680 0 0 0.2 0.2 {}
+T {follower holds the gate at the
+top plate while it is high} 1600 -680 0 0 0.2 0.2 {}
+T {follower keeps the reset switch
+off while the top is high} 1850 -680 0 0 0.2 0.2 {}
+T {clamps the top a threshold below
+the input, so a top left low
+refills and its reset node recovers} 2160 -1000 0 0 0.2 0.2 {}
+T {6 pF fly capacitor, 28 mV
+event step on 100 pF} 740 -540 0 0 0.2 0.2 {}
+T {well to output} 4900 -1085 0 1 0.2 0.2 {}
+T {well to top plate} 4900 -945 0 1 0.2 0.2 {}
+T {output switch, 1 kOhm so
+an event settles in 10 ns} 4280 -1060 0 1 0.2 0.2 {}
+T {well to input} 4120 -1015 0 1 0.2 0.2 {}
+T {well to top plate} 4120 -875 0 1 0.2 0.2 {}
+T {input switch, refills
+a drop of 0.5 V in 10 ns} 3560 -1060 0 1 0.2 0.2 {}
+T {resets the gate to the stage
+input before the boost step} 3500 -1190 0 1 0.2 0.2 {}
+T {38 fF strobe, ten times the reset gate.
+The strobe swings vdd, because one vpump
+step cannot pull the gate below two
+thresholds at 1.2 V} 3240 -1235 0 1 0.2 0.2 {}
+T {0.22 pF boost, four times
+the switch gate} 3620 -680 0 1 0.2 0.2 {}
+T {follower holds the gate at the
+top plate while it is high} 3400 -680 0 1 0.2 0.2 {}
+T {follower keeps the reset switch
+off while the top is high} 3150 -680 0 1 0.2 0.2 {}
+T {clamps the top a threshold below
+the input, so a top left low
+refills and its reset node recovers} 2840 -1000 0 1 0.2 0.2 {}
+T {6 pF fly capacitor, 28 mV
+event step on 100 pF} 4260 -540 0 1 0.2 0.2 {}
+T {well to output} 2120 -1335 0 0 0.2 0.2 {}
+T {well to input while the
+input is higher} 2120 -1200 0 0 0.2 0.2 {}
+T {precharge diode keeps vout
+within a threshold of vin} 2680 -1340 0 0 0.2 0.2 {}
+T {estimated top
+plate wiring} 1640 -140 0 0 0.2 0.2 {}
+T {estimated bottom
+plate to substrate,
+4% of the fly
+capacitor} 1840 -140 0 0 0.2 0.2 {}
+T {estimated gate
+wiring} 2040 -140 0 0 0.2 0.2 {}
+T {estimated strobe
+wiring} 2240 -140 0 0 0.2 0.2 {}
+T {estimated output
+wiring} 2440 -140 0 0 0.2 0.2 {}
+T {estimated strobe
+wiring} 2640 -140 0 0 0.2 0.2 {}
+T {estimated gate
+wiring} 2840 -140 0 0 0.2 0.2 {}
+T {estimated bottom
+plate to substrate,
+4% of the fly
+capacitor} 3040 -140 0 0 0.2 0.2 {}
+T {estimated top
+plate wiring} 3240 -140 0 0 0.2 0.2 {}
+N 100 -1400 4740 -1400 {lab=vout}
+N 1000 -1250 2300 -1250 {lab=vin}
+N 2300 -1250 2300 -1150 {lab=vin}
+N 2300 -1150 2700 -1150 {lab=vin}
+N 2700 -1250 2700 -1150 {lab=vin}
+N 2700 -1250 4000 -1250 {lab=vin}
+N 240 -700 2080 -700 {lab=ta}
+N 2920 -700 4760 -700 {lab=tb}
+N 320 -1400 320 -1100 {lab=vout}
+N 320 -900 320 -700 {lab=ta}
+N 320 -1040 320 -960 {lab=nwoa}
+N 320 -1070 330 -1070 {lab=nwoa}
+N 330 -1070 330 -930 {lab=nwoa}
+N 320 -930 330 -930 {lab=nwoa}
+N 320 -1000 330 -1000 {lab=nwoa}
+N 240 -1070 280 -1070 {lab=ta}
+N 240 -1070 240 -700 {lab=ta}
+N 260 -930 280 -930 {lab=vout}
+N 260 -1400 260 -930 {lab=vout}
+N 540 -1000 580 -1000 {lab=tb}
+N 620 -1400 620 -1030 {lab=vout}
+N 620 -970 620 -700 {lab=ta}
+N 620 -1000 630 -1000 {lab=nwoa}
+N 630 -1050 630 -1000 {lab=nwoa}
+N 1120 -1250 1120 -1030 {lab=vin}
+N 1120 -830 1120 -700 {lab=ta}
+N 1120 -970 1120 -890 {lab=nwia}
+N 1120 -1000 1130 -1000 {lab=nwia}
+N 1130 -1000 1130 -860 {lab=nwia}
+N 1120 -860 1130 -860 {lab=nwia}
+N 1120 -930 1130 -930 {lab=nwia}
+N 1040 -1000 1080 -1000 {lab=ta}
+N 1040 -1000 1040 -700 {lab=ta}
+N 1060 -860 1080 -860 {lab=vin}
+N 1060 -1250 1060 -860 {lab=vin}
+N 1380 -1250 1380 -960 {lab=vin}
+N 1380 -900 1380 -700 {lab=ta}
+N 1370 -930 1380 -930 {lab=nwia}
+N 1370 -980 1370 -930 {lab=nwia}
+N 1420 -930 1680 -930 {lab=gia}
+N 1680 -1250 1680 -1030 {lab=vin}
+N 1680 -970 1680 -890 {lab=gia}
+N 1680 -830 1680 -700 {lab=ta}
+N 1670 -1000 1680 -1000 {lab=nwia}
+N 1670 -1050 1670 -1000 {lab=nwia}
+N 1670 -860 1680 -860 {lab=nwia}
+N 1670 -860 1670 -810 {lab=nwia}
+N 1720 -860 1740 -860 {lab=vin}
+N 1720 -1000 1880 -1000 {lab=gra}
+N 1880 -1000 1880 -890 {lab=gra}
+N 1880 -1040 1880 -1000 {lab=gra}
+N 1880 -1140 1880 -1100 {lab=g5}
+N 1820 -1140 1880 -1140 {lab=g5}
+N 1880 -830 1880 -700 {lab=ta}
+N 1870 -860 1880 -860 {lab=nwia}
+N 1870 -860 1870 -810 {lab=nwia}
+N 1920 -860 1940 -860 {lab=vin}
+N 1480 -930 1480 -900 {lab=gia}
+N 1480 -840 1480 -780 {lab=g3}
+N 1440 -780 1480 -780 {lab=g3}
+N 2080 -1250 2080 -960 {lab=vin}
+N 2080 -900 2080 -700 {lab=ta}
+N 2120 -930 2140 -930 {lab=ta}
+N 2140 -930 2140 -800 {lab=ta}
+N 2080 -800 2140 -800 {lab=ta}
+N 2070 -930 2080 -930 {lab=nwia}
+N 2070 -980 2070 -930 {lab=nwia}
+N 700 -700 700 -630 {lab=ta}
+N 700 -570 700 -500 {lab=bp_a}
+N 640 -500 700 -500 {lab=bp_a}
+N 4680 -1400 4680 -1100 {lab=vout}
+N 4680 -900 4680 -700 {lab=tb}
+N 4680 -1040 4680 -960 {lab=nwob}
+N 4670 -1070 4680 -1070 {lab=nwob}
+N 4670 -1070 4670 -930 {lab=nwob}
+N 4670 -930 4680 -930 {lab=nwob}
+N 4670 -1000 4680 -1000 {lab=nwob}
+N 4720 -1070 4760 -1070 {lab=tb}
+N 4760 -1070 4760 -700 {lab=tb}
+N 4720 -930 4740 -930 {lab=vout}
+N 4740 -1400 4740 -930 {lab=vout}
+N 4420 -1000 4460 -1000 {lab=ta}
+N 4380 -1400 4380 -1030 {lab=vout}
+N 4380 -970 4380 -700 {lab=tb}
+N 4370 -1000 4380 -1000 {lab=nwob}
+N 4370 -1050 4370 -1000 {lab=nwob}
+N 3880 -1250 3880 -1030 {lab=vin}
+N 3880 -830 3880 -700 {lab=tb}
+N 3880 -970 3880 -890 {lab=nwib}
+N 3870 -1000 3880 -1000 {lab=nwib}
+N 3870 -1000 3870 -860 {lab=nwib}
+N 3870 -860 3880 -860 {lab=nwib}
+N 3870 -930 3880 -930 {lab=nwib}
+N 3920 -1000 3960 -1000 {lab=tb}
+N 3960 -1000 3960 -700 {lab=tb}
+N 3920 -860 3940 -860 {lab=vin}
+N 3940 -1250 3940 -860 {lab=vin}
+N 3620 -1250 3620 -960 {lab=vin}
+N 3620 -900 3620 -700 {lab=tb}
+N 3620 -930 3630 -930 {lab=nwib}
+N 3630 -980 3630 -930 {lab=nwib}
+N 3320 -930 3580 -930 {lab=gib}
+N 3320 -1250 3320 -1030 {lab=vin}
+N 3320 -970 3320 -890 {lab=gib}
+N 3320 -830 3320 -700 {lab=tb}
+N 3320 -1000 3330 -1000 {lab=nwib}
+N 3330 -1050 3330 -1000 {lab=nwib}
+N 3320 -860 3330 -860 {lab=nwib}
+N 3330 -860 3330 -810 {lab=nwib}
+N 3260 -860 3280 -860 {lab=vin}
+N 3120 -1000 3280 -1000 {lab=grb}
+N 3120 -1000 3120 -890 {lab=grb}
+N 3120 -1040 3120 -1000 {lab=grb}
+N 3120 -1140 3120 -1100 {lab=g6}
+N 3120 -1140 3180 -1140 {lab=g6}
+N 3120 -830 3120 -700 {lab=tb}
+N 3120 -860 3130 -860 {lab=nwib}
+N 3130 -860 3130 -810 {lab=nwib}
+N 3060 -860 3080 -860 {lab=vin}
+N 3520 -930 3520 -900 {lab=gib}
+N 3520 -840 3520 -780 {lab=g4}
+N 3520 -780 3560 -780 {lab=g4}
+N 2920 -1250 2920 -960 {lab=vin}
+N 2920 -900 2920 -700 {lab=tb}
+N 2860 -930 2880 -930 {lab=tb}
+N 2860 -930 2860 -800 {lab=tb}
+N 2860 -800 2920 -800 {lab=tb}
+N 2920 -930 2930 -930 {lab=nwib}
+N 2930 -980 2930 -930 {lab=nwib}
+N 4300 -700 4300 -630 {lab=tb}
+N 4300 -570 4300 -500 {lab=bp_b}
+N 4300 -500 4360 -500 {lab=bp_b}
+N 2400 -1400 2400 -1350 {lab=vout}
+N 2400 -1290 2400 -1210 {lab=nwd}
+N 2400 -1320 2410 -1320 {lab=nwd}
+N 2410 -1320 2410 -1180 {lab=nwd}
+N 2400 -1180 2410 -1180 {lab=nwd}
+N 2400 -1250 2410 -1250 {lab=nwd}
+N 2320 -1320 2360 -1320 {lab=vin}
+N 2320 -1320 2320 -1150 {lab=vin}
+N 2340 -1180 2360 -1180 {lab=vout}
+N 2340 -1400 2340 -1180 {lab=vout}
+N 2600 -1400 2600 -1280 {lab=vout}
+N 2600 -1220 2600 -1150 {lab=vin}
+N 2640 -1250 2660 -1250 {lab=vout}
+N 2660 -1400 2660 -1250 {lab=vout}
+N 2590 -1250 2600 -1250 {lab=nwd}
+N 2590 -1300 2590 -1250 {lab=nwd}
+N 1700 -280 1700 -250 {lab=ta}
+N 1900 -280 1900 -250 {lab=bp_a}
+N 2100 -280 2100 -250 {lab=gia}
+N 2300 -280 2300 -250 {lab=gra}
+N 2500 -280 2500 -250 {lab=vout}
+N 2700 -280 2700 -250 {lab=grb}
+N 2900 -280 2900 -250 {lab=gib}
+N 3100 -280 3100 -250 {lab=bp_b}
+N 3300 -280 3300 -250 {lab=tb}
+N 1700 -190 1700 -160 {lab=vss}
+N 1900 -190 1900 -160 {lab=vss}
+N 2100 -190 2100 -160 {lab=vss}
+N 2300 -190 2300 -160 {lab=vss}
+N 2500 -190 2500 -160 {lab=vss}
+N 2700 -190 2700 -160 {lab=vss}
+N 2900 -190 2900 -160 {lab=vss}
+N 3100 -190 3100 -160 {lab=vss}
+N 3300 -190 3300 -160 {lab=vss}
+N 1640 -160 3300 -160 {lab=vss}
+C {iopin.sym} 1000 -1250 0 1 {name=p0 lab=vin}
+C {iopin.sym} 100 -1400 0 1 {name=p1 lab=vout}
+C {ipin.sym} 640 -500 0 0 {name=p2 lab=bp_a}
+C {ipin.sym} 4360 -500 0 1 {name=p3 lab=bp_b}
+C {ipin.sym} 1440 -780 0 0 {name=p4 lab=g3}
+C {ipin.sym} 3560 -780 0 1 {name=p5 lab=g4}
+C {ipin.sym} 1820 -1140 0 0 {name=p6 lab=g5}
+C {ipin.sym} 3180 -1140 0 1 {name=p7 lab=g6}
+C {iopin.sym} 1640 -160 0 1 {name=p8 lab=vss}
+C {lab_pin.sym} 330 -1000 0 1 {name=l1 lab=nwoa}
+C {lab_pin.sym} 630 -1050 0 1 {name=l2 lab=nwoa}
+C {lab_pin.sym} 540 -1000 0 0 {name=l3 lab=tb}
+C {lab_pin.sym} 1130 -930 0 1 {name=l4 lab=nwia}
+C {lab_pin.sym} 1370 -980 0 0 {name=l5 lab=nwia}
+C {lab_pin.sym} 1600 -930 0 1 {name=l6 lab=gia}
+C {lab_pin.sym} 1670 -1050 0 0 {name=l7 lab=nwia}
+C {lab_pin.sym} 1670 -810 0 0 {name=l8 lab=nwia}
+C {lab_pin.sym} 1740 -860 0 1 {name=l9 lab=vin}
+C {lab_pin.sym} 1780 -1000 0 1 {name=l10 lab=gra}
+C {lab_pin.sym} 1870 -810 0 0 {name=l11 lab=nwia}
+C {lab_pin.sym} 1940 -860 0 1 {name=l12 lab=vin}
+C {lab_pin.sym} 2070 -980 0 0 {name=l13 lab=nwia}
+C {lab_pin.sym} 900 -700 0 1 {name=l14 lab=ta}
+C {lab_pin.sym} 4670 -1000 0 0 {name=l15 lab=nwob}
+C {lab_pin.sym} 4370 -1050 0 0 {name=l16 lab=nwob}
+C {lab_pin.sym} 4460 -1000 0 1 {name=l17 lab=ta}
+C {lab_pin.sym} 3870 -930 0 0 {name=l18 lab=nwib}
+C {lab_pin.sym} 3630 -980 0 1 {name=l19 lab=nwib}
+C {lab_pin.sym} 3400 -930 0 0 {name=l20 lab=gib}
+C {lab_pin.sym} 3330 -1050 0 1 {name=l21 lab=nwib}
+C {lab_pin.sym} 3330 -810 0 1 {name=l22 lab=nwib}
+C {lab_pin.sym} 3260 -860 0 0 {name=l23 lab=vin}
+C {lab_pin.sym} 3220 -1000 0 0 {name=l24 lab=grb}
+C {lab_pin.sym} 3130 -810 0 1 {name=l25 lab=nwib}
+C {lab_pin.sym} 3060 -860 0 0 {name=l26 lab=vin}
+C {lab_pin.sym} 2930 -980 0 1 {name=l27 lab=nwib}
+C {lab_pin.sym} 4100 -700 0 0 {name=l28 lab=tb}
+C {lab_pin.sym} 2410 -1250 0 1 {name=l29 lab=nwd}
+C {lab_pin.sym} 2590 -1300 0 0 {name=l30 lab=nwd}
+C {lab_pin.sym} 1700 -280 0 0 {name=l31 lab=ta}
+C {lab_pin.sym} 1900 -280 0 0 {name=l32 lab=bp_a}
+C {lab_pin.sym} 2100 -280 0 0 {name=l33 lab=gia}
+C {lab_pin.sym} 2300 -280 0 0 {name=l34 lab=gra}
+C {lab_pin.sym} 2500 -280 0 0 {name=l35 lab=vout}
+C {lab_pin.sym} 2700 -280 0 0 {name=l36 lab=grb}
+C {lab_pin.sym} 2900 -280 0 0 {name=l37 lab=gib}
+C {lab_pin.sym} 3100 -280 0 0 {name=l38 lab=bp_b}
+C {lab_pin.sym} 3300 -280 0 0 {name=l39 lab=tb}
+C {sg13g2_pr/cap_cmim.sym} 700 -600 0 0 {name=CFa
 model=cap_cmim
 w=63e-6
 l=63e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 130 0 0 {name=l_CFa_c0 lab=ta}
-C {lab_pin.sym} 0 190 0 0 {name=l_CFa_c1 lab=bp_a}
-T {w=63e-6 l=63e-6 m=1
-6 pF fly capacitor, 28 mV event step on 100 pF} -60 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=MOa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=MOa
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 190 0 1 {name=l_MOa_d lab=ta}
-C {lab_pin.sym} 400 160 0 0 {name=l_MOa_g lab=tb}
-C {lab_pin.sym} 440 130 0 1 {name=l_MOa_s lab=vout}
-C {lab_pin.sym} 440 160 0 1 {name=l_MOa_b lab=nwoa}
-T {l=0.45u w=20u ng=1 m=1
-output switch, 1 kOhm so an event settles in 10 ns} 360 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 160 0 0 {name=MOWa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -930 2 1 {name=MOWa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 190 0 1 {name=l_MOWa_d lab=nwoa}
-C {lab_pin.sym} 820 160 0 0 {name=l_MOWa_g lab=vout}
-C {lab_pin.sym} 860 130 0 1 {name=l_MOWa_s lab=ta}
-C {lab_pin.sym} 860 160 0 1 {name=l_MOWa_b lab=nwoa}
-T {l=0.45u w=1u ng=1 m=1
-well to top plate} 780 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 160 0 0 {name=MOVa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1070 0 0 {name=MOVa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 190 0 1 {name=l_MOVa_d lab=nwoa}
-C {lab_pin.sym} 1240 160 0 0 {name=l_MOVa_g lab=ta}
-C {lab_pin.sym} 1280 130 0 1 {name=l_MOVa_s lab=vout}
-C {lab_pin.sym} 1280 160 0 1 {name=l_MOVa_b lab=nwoa}
-T {l=0.45u w=1u ng=1 m=1
-well to output} 1200 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 160 0 0 {name=MIa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -930 0 1 {name=MIa
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 190 0 1 {name=l_MIa_d lab=ta}
-C {lab_pin.sym} 1660 160 0 0 {name=l_MIa_g lab=gia}
-C {lab_pin.sym} 1700 130 0 1 {name=l_MIa_s lab=vin}
-C {lab_pin.sym} 1700 160 0 1 {name=l_MIa_b lab=nwia}
-T {l=0.45u w=20u ng=1 m=1
-input switch, refills a drop of 0.5 V in 10 ns} 1620 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 160 0 0 {name=MIWa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -860 2 1 {name=MIWa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 190 0 1 {name=l_MIWa_d lab=nwia}
-C {lab_pin.sym} 2080 160 0 0 {name=l_MIWa_g lab=vin}
-C {lab_pin.sym} 2120 130 0 1 {name=l_MIWa_s lab=ta}
-C {lab_pin.sym} 2120 160 0 1 {name=l_MIWa_b lab=nwia}
-T {l=0.45u w=1u ng=1 m=1
-well to top plate} 2040 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 420 0 0 {name=MIVa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -1000 0 0 {name=MIVa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l_MIVa_d lab=nwia}
-C {lab_pin.sym} -20 420 0 0 {name=l_MIVa_g lab=ta}
-C {lab_pin.sym} 20 390 0 1 {name=l_MIVa_s lab=vin}
-C {lab_pin.sym} 20 420 0 1 {name=l_MIVa_b lab=nwia}
-T {l=0.45u w=1u ng=1 m=1
-well to input} -60 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 420 0 0 {name=CBa
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1480 -870 0 0 {name=CBa
 model=cap_cmim
 w=12e-6
 l=12e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 420 390 0 0 {name=l_CBa_c0 lab=gia}
-C {lab_pin.sym} 420 450 0 0 {name=l_CBa_c1 lab=g3}
-T {w=12e-6 l=12e-6 m=1
-0.22 pF boost, four times the switch gate} 360 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 420 0 0 {name=MFa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -860 2 0 {name=MFa
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 450 0 1 {name=l_MFa_d lab=gia}
-C {lab_pin.sym} 820 420 0 0 {name=l_MFa_g lab=vin}
-C {lab_pin.sym} 860 390 0 1 {name=l_MFa_s lab=ta}
-C {lab_pin.sym} 860 420 0 1 {name=l_MFa_b lab=nwia}
-T {l=0.45u w=2u ng=1 m=1
-follower holds the gate at the top plate while it is high} 780 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 420 0 0 {name=MRa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -1000 0 1 {name=MRa
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 450 0 1 {name=l_MRa_d lab=gia}
-C {lab_pin.sym} 1240 420 0 0 {name=l_MRa_g lab=gra}
-C {lab_pin.sym} 1280 390 0 1 {name=l_MRa_s lab=vin}
-C {lab_pin.sym} 1280 420 0 1 {name=l_MRa_b lab=nwia}
-T {l=0.45u w=2u ng=1 m=1
-resets the gate to the stage input before the boost step} 1200 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=CRa
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1880 -1070 2 0 {name=CRa
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1680 390 0 0 {name=l_CRa_c0 lab=gra}
-C {lab_pin.sym} 1680 450 0 0 {name=l_CRa_c1 lab=g5}
-T {w=5e-6 l=5e-6 m=1
-38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1620 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 420 0 0 {name=MFRa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -860 2 0 {name=MFRa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l_MFRa_d lab=gra}
-C {lab_pin.sym} 2080 420 0 0 {name=l_MFRa_g lab=vin}
-C {lab_pin.sym} 2120 390 0 1 {name=l_MFRa_s lab=ta}
-C {lab_pin.sym} 2120 420 0 1 {name=l_MFRa_b lab=nwia}
-T {l=0.45u w=1u ng=1 m=1
-follower keeps the reset switch off while the top is high} 2040 465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 680 0 0 {name=MTCa
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -930 0 1 {name=MTCa
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 710 0 1 {name=l_MTCa_d lab=ta}
-C {lab_pin.sym} -20 680 0 0 {name=l_MTCa_g lab=ta}
-C {lab_pin.sym} 20 650 0 1 {name=l_MTCa_s lab=vin}
-C {lab_pin.sym} 20 680 0 1 {name=l_MTCa_b lab=nwia}
-T {l=0.45u w=1u ng=1 m=1
-clamps the top a threshold below the input, so a top left low refills and its reset node recovers} -60 725 0 0 0.2 0.2 {}
-C {capa.sym} 420 680 0 0 {name=CWTa
-m=1
-value=60f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 420 650 0 0 {name=l_CWTa_p lab=ta}
-C {lab_pin.sym} 420 710 0 0 {name=l_CWTa_m lab=vss}
-T {m=1 value=60f
-estimated top plate wiring} 360 725 0 0 0.2 0.2 {}
-C {capa.sym} 840 680 0 0 {name=CWBa
-m=1
-value=250f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 840 650 0 0 {name=l_CWBa_p lab=bp_a}
-C {lab_pin.sym} 840 710 0 0 {name=l_CWBa_m lab=vss}
-T {m=1 value=250f
-estimated bottom plate to substrate, 4% of the fly capacitor} 780 725 0 0 0.2 0.2 {}
-C {capa.sym} 1260 680 0 0 {name=CWGa
-m=1
-value=10f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 1260 650 0 0 {name=l_CWGa_p lab=gia}
-C {lab_pin.sym} 1260 710 0 0 {name=l_CWGa_m lab=vss}
-T {m=1 value=10f
-estimated gate wiring} 1200 725 0 0 0.2 0.2 {}
-C {capa.sym} 1680 680 0 0 {name=CWRa
-m=1
-value=5f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 1680 650 0 0 {name=l_CWRa_p lab=gra}
-C {lab_pin.sym} 1680 710 0 0 {name=l_CWRa_m lab=vss}
-T {m=1 value=5f
-estimated strobe wiring} 1620 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 680 0 0 {name=CFb
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 4300 -600 0 1 {name=CFb
 model=cap_cmim
 w=63e-6
 l=63e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 2100 650 0 0 {name=l_CFb_c0 lab=tb}
-C {lab_pin.sym} 2100 710 0 0 {name=l_CFb_c1 lab=bp_b}
-T {w=63e-6 l=63e-6 m=1
-6 pF fly capacitor, 28 mV event step on 100 pF} 2040 725 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 940 0 0 {name=MOb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4400 -1000 0 1 {name=MOb
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l_MOb_d lab=tb}
-C {lab_pin.sym} -20 940 0 0 {name=l_MOb_g lab=ta}
-C {lab_pin.sym} 20 910 0 1 {name=l_MOb_s lab=vout}
-C {lab_pin.sym} 20 940 0 1 {name=l_MOb_b lab=nwob}
-T {l=0.45u w=20u ng=1 m=1
-output switch, 1 kOhm so an event settles in 10 ns} -60 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 940 0 0 {name=MOWb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -930 2 0 {name=MOWb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 970 0 1 {name=l_MOWb_d lab=nwob}
-C {lab_pin.sym} 400 940 0 0 {name=l_MOWb_g lab=vout}
-C {lab_pin.sym} 440 910 0 1 {name=l_MOWb_s lab=tb}
-C {lab_pin.sym} 440 940 0 1 {name=l_MOWb_b lab=nwob}
-T {l=0.45u w=1u ng=1 m=1
-well to top plate} 360 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 940 0 0 {name=MOVb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4700 -1070 0 1 {name=MOVb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 970 0 1 {name=l_MOVb_d lab=nwob}
-C {lab_pin.sym} 820 940 0 0 {name=l_MOVb_g lab=tb}
-C {lab_pin.sym} 860 910 0 1 {name=l_MOVb_s lab=vout}
-C {lab_pin.sym} 860 940 0 1 {name=l_MOVb_b lab=nwob}
-T {l=0.45u w=1u ng=1 m=1
-well to output} 780 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 940 0 0 {name=MIb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3600 -930 0 0 {name=MIb
 l=0.45u
 w=20u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 970 0 1 {name=l_MIb_d lab=tb}
-C {lab_pin.sym} 1240 940 0 0 {name=l_MIb_g lab=gib}
-C {lab_pin.sym} 1280 910 0 1 {name=l_MIb_s lab=vin}
-C {lab_pin.sym} 1280 940 0 1 {name=l_MIb_b lab=nwib}
-T {l=0.45u w=20u ng=1 m=1
-input switch, refills a drop of 0.5 V in 10 ns} 1200 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 940 0 0 {name=MIWb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -860 2 0 {name=MIWb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 970 0 1 {name=l_MIWb_d lab=nwib}
-C {lab_pin.sym} 1660 940 0 0 {name=l_MIWb_g lab=vin}
-C {lab_pin.sym} 1700 910 0 1 {name=l_MIWb_s lab=tb}
-C {lab_pin.sym} 1700 940 0 1 {name=l_MIWb_b lab=nwib}
-T {l=0.45u w=1u ng=1 m=1
-well to top plate} 1620 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 940 0 0 {name=MIVb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -1000 0 1 {name=MIVb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 970 0 1 {name=l_MIVb_d lab=nwib}
-C {lab_pin.sym} 2080 940 0 0 {name=l_MIVb_g lab=tb}
-C {lab_pin.sym} 2120 910 0 1 {name=l_MIVb_s lab=vin}
-C {lab_pin.sym} 2120 940 0 1 {name=l_MIVb_b lab=nwib}
-T {l=0.45u w=1u ng=1 m=1
-well to input} 2040 985 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CBb
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 3520 -870 0 1 {name=CBb
 model=cap_cmim
 w=12e-6
 l=12e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l_CBb_c0 lab=gib}
-C {lab_pin.sym} 0 1230 0 0 {name=l_CBb_c1 lab=g4}
-T {w=12e-6 l=12e-6 m=1
-0.22 pF boost, four times the switch gate} -60 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 1200 0 0 {name=MFb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -860 2 1 {name=MFb
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 1230 0 1 {name=l_MFb_d lab=gib}
-C {lab_pin.sym} 400 1200 0 0 {name=l_MFb_g lab=vin}
-C {lab_pin.sym} 440 1170 0 1 {name=l_MFb_s lab=tb}
-C {lab_pin.sym} 440 1200 0 1 {name=l_MFb_b lab=nwib}
-T {l=0.45u w=2u ng=1 m=1
-follower holds the gate at the top plate while it is high} 360 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 1200 0 0 {name=MRb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -1000 0 0 {name=MRb
 l=0.45u
 w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 1230 0 1 {name=l_MRb_d lab=gib}
-C {lab_pin.sym} 820 1200 0 0 {name=l_MRb_g lab=grb}
-C {lab_pin.sym} 860 1170 0 1 {name=l_MRb_s lab=vin}
-C {lab_pin.sym} 860 1200 0 1 {name=l_MRb_b lab=nwib}
-T {l=0.45u w=2u ng=1 m=1
-resets the gate to the stage input before the boost step} 780 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1200 0 0 {name=CRb
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 3120 -1070 2 1 {name=CRb
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
-spiceprefix=X}
-C {lab_pin.sym} 1260 1170 0 0 {name=l_CRb_c0 lab=grb}
-C {lab_pin.sym} 1260 1230 0 0 {name=l_CRb_c1 lab=g6}
-T {w=5e-6 l=5e-6 m=1
-38 fF strobe, ten times the reset gate; the strobe swings vdd, because one vpump step cannot pull the gate below two thresholds at 1.2 V} 1200 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1200 0 0 {name=MFRb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 -860 2 1 {name=MFRb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 1230 0 1 {name=l_MFRb_d lab=grb}
-C {lab_pin.sym} 1660 1200 0 0 {name=l_MFRb_g lab=vin}
-C {lab_pin.sym} 1700 1170 0 1 {name=l_MFRb_s lab=tb}
-C {lab_pin.sym} 1700 1200 0 1 {name=l_MFRb_b lab=nwib}
-T {l=0.45u w=1u ng=1 m=1
-follower keeps the reset switch off while the top is high} 1620 1245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MTCb
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 -930 0 0 {name=MTCb
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 1230 0 1 {name=l_MTCb_d lab=tb}
-C {lab_pin.sym} 2080 1200 0 0 {name=l_MTCb_g lab=tb}
-C {lab_pin.sym} 2120 1170 0 1 {name=l_MTCb_s lab=vin}
-C {lab_pin.sym} 2120 1200 0 1 {name=l_MTCb_b lab=nwib}
-T {l=0.45u w=1u ng=1 m=1
-clamps the top a threshold below the input, so a top left low refills and its reset node recovers} 2040 1245 0 0 0.2 0.2 {}
-C {capa.sym} 0 1460 0 0 {name=CWTb
-m=1
-value=60f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 0 1430 0 0 {name=l_CWTb_p lab=tb}
-C {lab_pin.sym} 0 1490 0 0 {name=l_CWTb_m lab=vss}
-T {m=1 value=60f
-estimated top plate wiring} -60 1505 0 0 0.2 0.2 {}
-C {capa.sym} 420 1460 0 0 {name=CWBb
-m=1
-value=250f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 420 1430 0 0 {name=l_CWBb_p lab=bp_b}
-C {lab_pin.sym} 420 1490 0 0 {name=l_CWBb_m lab=vss}
-T {m=1 value=250f
-estimated bottom plate to substrate, 4% of the fly capacitor} 360 1505 0 0 0.2 0.2 {}
-C {capa.sym} 840 1460 0 0 {name=CWGb
-m=1
-value=10f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 840 1430 0 0 {name=l_CWGb_p lab=gib}
-C {lab_pin.sym} 840 1490 0 0 {name=l_CWGb_m lab=vss}
-T {m=1 value=10f
-estimated gate wiring} 780 1505 0 0 0.2 0.2 {}
-C {capa.sym} 1260 1460 0 0 {name=CWRb
-m=1
-value=5f
-footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 1260 1430 0 0 {name=l_CWRb_p lab=grb}
-C {lab_pin.sym} 1260 1490 0 0 {name=l_CWRb_m lab=vss}
-T {m=1 value=5f
-estimated strobe wiring} 1200 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1680 1460 0 0 {name=MD
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 -1250 2 0 {name=MD
 l=0.45u
 w=4u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 1490 0 1 {name=l_MD_d lab=vout}
-C {lab_pin.sym} 1660 1460 0 0 {name=l_MD_g lab=vout}
-C {lab_pin.sym} 1700 1430 0 1 {name=l_MD_s lab=vin}
-C {lab_pin.sym} 1700 1460 0 1 {name=l_MD_b lab=nwd}
-T {l=0.45u w=4u ng=1 m=1
-precharge diode keeps vout within a threshold of vin} 1620 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1460 0 0 {name=MDI
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -1180 2 1 {name=MDI
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 1490 0 1 {name=l_MDI_d lab=nwd}
-C {lab_pin.sym} 2080 1460 0 0 {name=l_MDI_g lab=vout}
-C {lab_pin.sym} 2120 1430 0 1 {name=l_MDI_s lab=vin}
-C {lab_pin.sym} 2120 1460 0 1 {name=l_MDI_b lab=nwd}
-T {l=0.45u w=1u ng=1 m=1
-well to input while the input is higher} 2040 1505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1720 0 0 {name=MDO
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -1320 0 0 {name=MDO
 l=0.45u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 1750 0 1 {name=l_MDO_d lab=nwd}
-C {lab_pin.sym} -20 1720 0 0 {name=l_MDO_g lab=vin}
-C {lab_pin.sym} 20 1690 0 1 {name=l_MDO_s lab=vout}
-C {lab_pin.sym} 20 1720 0 1 {name=l_MDO_b lab=nwd}
-T {l=0.45u w=1u ng=1 m=1
-well to output} -60 1765 0 0 0.2 0.2 {}
-C {capa.sym} 420 1720 0 0 {name=CWO
+spiceprefix=X
+}
+C {capa.sym} 1700 -220 0 0 {name=CWTa
+m=1
+value=60f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 1900 -220 0 0 {name=CWBa
+m=1
+value=250f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 2100 -220 0 0 {name=CWGa
+m=1
+value=10f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 2300 -220 0 0 {name=CWRa
+m=1
+value=5f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 2500 -220 0 0 {name=CWO
 m=1
 value=50f
 footprint=none
-device=wire_estimate}
-C {lab_pin.sym} 420 1690 0 0 {name=l_CWO_p lab=vout}
-C {lab_pin.sym} 420 1750 0 0 {name=l_CWO_m lab=vss}
-T {m=1 value=50f
-estimated output wiring} 360 1765 0 0 0.2 0.2 {}
+device=wire_estimate
+}
+C {capa.sym} 2700 -220 0 0 {name=CWRb
+m=1
+value=5f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 2900 -220 0 0 {name=CWGb
+m=1
+value=10f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 3100 -220 0 0 {name=CWBb
+m=1
+value=250f
+footprint=none
+device=wire_estimate
+}
+C {capa.sym} 3300 -220 0 0 {name=CWTb
+m=1
+value=60f
+footprint=none
+device=wire_estimate
+}
