@@ -4,28 +4,33 @@ K {}
 V {}
 S {}
 E {}
-T {bias: drawn by tools/schematic.py from cells/bias.py} 0 -140 0 0 0.4 0.4 {}
-C {iopin.sym} -300 40 0 0 {name=p0 lab=nbias}
-C {iopin.sym} -300 70 0 0 {name=p1 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 120 0 0 {name=M1
+T {bias} -100 -220 0 0 0.6 0.6 {}
+N -100 -80 120 -80 {lab=nbias}
+N -100 100 120 100 {lab=vss}
+N 20 -30 20 -80 {lab=nbias}
+N -20 0 -40 0 {lab=nbias}
+N -40 0 -40 -60 {lab=nbias}
+N -40 -60 20 -60 {lab=nbias}
+N 20 30 20 100 {lab=vss}
+N 20 0 40 0 {lab=vss}
+N 40 0 40 100 {lab=vss}
+N 120 -50 120 -80 {lab=nbias}
+N 120 10 120 100 {lab=vss}
+C {iopin.sym} -100 -80 0 1 {name=p1 lab=nbias}
+C {iopin.sym} -100 100 0 1 {name=p2 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
 l=4u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 90 0 1 {name=l_M1_d lab=nbias}
-C {lab_pin.sym} -20 120 0 0 {name=l_M1_g lab=nbias}
-C {lab_pin.sym} 20 150 0 1 {name=l_M1_s lab=vss}
-C {lab_pin.sym} 20 120 0 1 {name=l_M1_b lab=vss}
-T {l=4u w=1u ng=1 m=1
-unit mirror master, long for matching and output resistance} -60 165 0 0 0.2 0.2 {}
-C {capa.sym} 420 120 0 0 {name=C1
+T {unit mirror master, long for
+matching and output resistance} -100 130 0 0 0.2 0.2 {}
+C {capa.sym} 120 -20 0 0 {name=C1
 m=1
 value=50f
 footprint=none
 device=wire_estimate}
-C {lab_pin.sym} 420 90 0 0 {name=l_C1_p lab=nbias}
-C {lab_pin.sym} 420 150 0 0 {name=l_C1_m lab=vss}
-T {m=1 value=50f
-estimated bias line to every block} 360 165 0 0 0.2 0.2 {}
+T {estimate, bias line
+to every block} 150 -40 0 0 0.2 0.2 {}
