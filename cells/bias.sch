@@ -26,7 +26,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 T {unit mirror master, long for
-matching and output resistance} -100 130 0 0 0.2 0.2 {}
+matching and output resistance} -260 -20 0 0 0.2 0.2 {}
 C {capa.sym} 120 -20 0 0 {name=C1
 m=1
 value=50f
