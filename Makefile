@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+# the kit's xschemrc reads PDK, which the environment may set to another kit
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -7,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl saves layout setup test clean regulate doubler-check reenable
+.PHONY: all netlists rtl saves layout setup test clean regulate doubler-check reenable settled-state
 
 all: netlists rtl saves layout
 
@@ -18,11 +19,9 @@ build/cells/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd build/cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells" \
-	  -o . $(CURDIR)/$< >/dev/null
+	  -l $*.log -o . $(CURDIR)/$< >/dev/null
 	@test -s $@
-
-schematics:
-	$(PYTHON) tools/schematic.py
+	@! grep -i -E "error|warning" build/cells/$*.log
 
 rtl: build/ullboost_ctrl
 
@@ -75,8 +74,18 @@ build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spic
 regulate: setup all
 	signoff sim signoff/ullboost.toml regulation --corner tt --samples 0
 
+# initial conditions of the regulation bench: a settled run at each corner, read after 4 us
+settled-state: all
+	@mkdir -p build/state
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/ullboost.toml regulation_state --corner $$corner --samples 0 -j 1 \
+	    --out build/signoff/state_$$corner && \
+	  $(PYTHON) benches/settled_state.py \
+	    build/signoff/state_$$corner/spec/regulation_state/$$corner/regulation_state.raw > build/state/$$corner.spice && \
+	  cp build/state/$$corner.spice benches/state/$$corner.spice || exit 1; done
+
 doubler-check: all
-	for corner in tt slow_cold fast_hot; do signoff sim signoff/ullboost.toml doubler --corner $$corner; done
+	for corner in tt slow_cold fast_hot; do signoff sim signoff/ullboost.toml doubler --corner $$corner --schematic; done
 
 # a re-enable after 30 us off at 3.6 V, too long for CI, judged against the stress row's 3.8 V
 reenable: all

@@ -1,4 +1,4 @@
-whole circuit in regulation at 10 uA, from near-steady state
+whole circuit in regulation at 10 uA, from the settled state of its corner
 .include $ROOT/spice/pump.spice
 .include $ROOT/spice/ullboost.spice
 .param iload=10u vsupply={vdd}
@@ -7,15 +7,20 @@ whole circuit in regulation at 10 uA, from near-steady state
 vclk clk_s 0 pulse({vdd_core} 0 50n 0.5n 0.5n 49.5n 100n)
 ven en_s 0 {vdd_core}
 
-* start at the regulated output with vmid near its level in regulation; the window of whole cycles
-* begins at the first launch after an idle clock from 0.5 us on
-* vpump starts near its level in regulation: left to the rail, the operating point of some mismatch
-* samples does not converge
-.ic v(vout)=6.0 v(xdut.vmid)=4.3 v(xdut.vpump)=2.7
+* the pump, rail and output start where a settled run of the same corner stood after the last event
+* of a regulation cycle, so the window reads regulation, not the reservoirs settling; the corners
+* differ in vdd_core
+.if (vdd_core < 1.14)
+.include $ROOT/benches/state/slow_cold.spice
+.elseif (vdd_core > 1.26)
+.include $ROOT/benches/state/fast_hot.spice
+.else
+.include $ROOT/benches/state/tt.spice
+.endif
 
 .control
 set num_threads=1
-save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(ready)
+save v(vout) i(vdd_src) i(vm_rail) i(vm_gen) i(vm_cmp) i(vm_ls) v(xdut.xpump.bp_a) v(xdut.xpump.bp_b) v(xdut.vmid) v(xdut.vpump) v(ready)
 tran 1n 5u 0 4n
 let idd = -i(vdd_src)
 let idd_rail = i(vm_rail)
@@ -25,8 +30,10 @@ let idd_ls = i(vm_ls)
 let plate_a = v(xdut.xpump.bp_a)
 let plate_b = v(xdut.xpump.bp_b)
 let out = v(vout)
+let mid = v(xdut.vmid)
+let rail = v(xdut.vpump)
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.dat out idd idd_rail idd_gen idd_cmp idd_ls plate_a plate_b
+wrdata regulation.dat out idd idd_rail idd_gen idd_cmp idd_ls plate_a plate_b mid rail
 .endc
 .end
