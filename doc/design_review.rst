@@ -191,10 +191,13 @@ Findings of the review of the first whole circuit
        the regulation bench read a recovery of vmid.
      - serious
      - Per-event cost cut: phase_gen takes 1.05 pC an event at tt with no clock activity, against 1.8 pC
-       for its delay cells alone before. The regulation bench still starts from vout and vmid only, not
-       from a settled state.
-     - Open in signoff/pending (pump_strength_mismatch). The locked efficiency row judges the nominal
-       corners.
+       for its delay cells alone before. The regulation bench starts from the settled state of its
+       corner: every net of the pump and the rail and the output, 80 ns after the last event of a
+       regulation cycle of a 7 us run (benches/state, written by make settled-state). The first cycle
+       start then comes at 0.8 to 1.1 us, and vmid stays within 4 mV of its level from there on.
+     - Regulation bench on the extracted doubler and driver (one ``signoff sim`` a corner): 30.8, 37.6
+       and 24.8% at tt, slow_cold and fast_hot. Mismatch samples are not judged for efficiency, open in
+       signoff/pending (pump_strength_mismatch).
    * - D5
      - A whole-circuit microsecond cost 240 to 400 s, because phase_gen, the comparator and the shifters
        switched on every clock whether or not an event was granted.
@@ -208,11 +211,27 @@ Findings of the review of the first whole circuit
      - The efficiency measurement counts the energy that the vmid and vpump reservoirs give up while
        they settle, so it reads high.
      - serious
-     - Not fixed yet.
-     - Open in signoff/pending (efficiency_reservoirs).
+     - The bench starts settled (D4), and the measurement refuses an efficiency when the energy of vmid's
+       12.2 pF or the rail's 40 pF differs between the window's ends by more than 0.5% of the output
+       energy. The window must hold four whole regulation cycles, or the measurement fails. The
+       quiescent bench starts from the same state with the output just under its threshold.
+     - pytest cases of known answers (tests/test_measure.py, tests/test_regulation.py). Regulation bench
+       as in D4, every corner within the 0.5%. Quiescent current at tt 22.4 uA (``signoff sim``,
+       extracted).
    * - lesser
      - MD's bulk is tied to vout, so its source-to-well junction can forward-bias. The README's doubler
        figures were stale.
      - minor
-     - MD is unchanged. The README's doubler figures are those of the doubler bench after these changes.
-     - Open in signoff/pending (md_well).
+     - MD's well is switched to the higher of the stage input and output by MDI and MDO, like every
+       other switch's. The README's doubler figures are those of the doubler bench after these changes.
+     - Doubler bench at tt (``signoff sim``, schematic): reverse charge 3.85%, largest pair 3.32 V, as
+       before the change.
+   * - start-up
+     - At slow_cold with a 3.6 V supply stage 2's reset switch saw 4.94 V from gate to bulk in start-up,
+       because its reset node rested near 0 V from the operating point while the input rose, held the
+       reset switch on and kept the top from refilling (doc/notes/doubler-reset-node-start-up.md).
+     - serious
+     - A weak keeper on each reset node (MKa, MKb) from the stage input, gated by its own top, lifts a
+       reset node that a low top has left behind.
+     - Stress bench at slow_cold and 3.6 V (``signoff sim``, schematic): largest pair 3.751 V, hand-over
+       7.45 us after enable. The stress row at every corner in CI.

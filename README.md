@@ -93,7 +93,8 @@ spice/ullboost.spice holds `ullboost` with these ports and `ullboost_core`, whic
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells as xschem schematics and symbols, written by tools/schematic.py from the device list in cells/NAME.py with the reason for each size (not yet drawn by hand, see signoff/pending) |
+| cells | leaf cells as drawn xschem schematics and their symbols, with the reason for each size beside its device |
+| layout | Magic scripts of the drawn doubler and driver, and the script of their pictures |
 | spice | the pump level (two stages, vmid reservoir, drivers) and the top level with the controller in d_cosim |
 | rtl | the controller and its d_cosim wrapper |
 | benches | ngspice testbenches and the measurement scripts that read their waveforms |
@@ -104,7 +105,7 @@ spice/ullboost.spice holds `ullboost` with these ports and `ullboost_core`, whic
 
 ## Set-up and use
 
-The machine needs the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow under $FLOW_HOME, and ngspice, xschem, Icarus Verilog, Yosys, OpenROAD and KLayout on the PATH. The project also needs `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+The machine needs the IHP SG13G2 kit under $PDK_ROOT, the OpenROAD flow under $FLOW_HOME, and ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD and KLayout on the PATH. The project also needs `signoff`, the sign-off command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 The whole circuit at tt, printing the regulated output and the other regulation figures:
 
