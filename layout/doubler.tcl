@@ -1,24 +1,11 @@
 # all-PMOS doubler, half a left and half b right of x = 0, shared precharge diode on the axis
+source [file join [file dirname [info script]] paint.tcl]
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain doubler*.mag doubler.gds] {file delete $old}
 load doubler -force
 units microns
 snap internal
-
-proc um {value} {return [format "%.3fum" $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc label_at {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name center $layer
-    port make
-}
 
 # every generated cell is made once and placed by its centre, so both halves use the same cells
 set cells [dict create]

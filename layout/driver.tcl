@@ -1,24 +1,11 @@
 # plate and boost driver, channels a left and b right of x = 0
+source [file join [file dirname [info script]] paint.tcl]
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain driver*.mag driver.gds] {file delete $old}
 load driver -force
 units microns
 snap internal
-
-proc um {value} {return [format "%.3fum" $value]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc label_at {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name center $layer
-    port make
-}
 
 # devices
 # every device cell is generated once and placed by its centre, so both sides use the same cell
