@@ -18,6 +18,12 @@ def test_no_or_several_transients():
     assert bench_times.simulated_seconds("tran 1n 2u\ntran 1n 4u\n") is None
 
 
+def test_transient_in_a_loop_has_no_rate():
+    deck = ".control\nforeach level 0 0.6 1.2\n  alter vfb dc = $level\n  tran 0.5n 2u\nend\n.endc\n"
+    assert bench_times.simulated_seconds(deck) is None
+    assert bench_times.simulated_seconds(deck.replace("foreach level 0 0.6 1.2", "repeat 3")) is None
+
+
 def test_rate_printed_per_run(tmp_path, capsys):
     run = tmp_path / "spec" / "startup" / "tt"
     run.mkdir(parents=True)

@@ -22,7 +22,9 @@ def run_times(spec):
 
 
 def simulated_seconds(deck_text):
-    """Stop time of the deck's one transient, or None where it has none or several."""
+    """Stop time of the deck's one transient, or None where it has none or several or runs in a loop."""
+    if re.search(r"^\s*(foreach|while|repeat|dowhile)\b", deck_text, flags=re.IGNORECASE | re.MULTILINE):
+        return None
     stops = re.findall(r"^\s*tran\s+\S+\s+([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)\b", deck_text,
                        flags=re.IGNORECASE | re.MULTILINE)
     if len(stops) != 1:
