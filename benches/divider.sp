@@ -22,8 +22,18 @@ rtapb1 tapbdrive1 tapb1 200
 rtapb2 tapbdrive2 tapb2 200
 rtapb3 tapbdrive3 tapb3 200
 
-* comparator input
-cinput vfb 0 50f
+* the comparator itself on vfb, clocked and biased as in the comparator bench
+* its input capacitance changes with the corner and with vfb against vref, so no fixed capacitor
+* stands in for it. each instant read below comes 36 ns or more after a clock edge, when the
+* kickback has died away
+vreference reference_drive 0 dc 1.2
+rreference reference_drive vref 10k
+ibias vdd nbias dc 1u
+xbias nbias nbias 0 0 sg13_hv_nmos w=1u l=4u ng=1 m=1
+cbias nbias 0 50f
+vclock clock_drive 0 pulse({vdd} 0 62n 1n 1n 49n 100n)
+rclock clock_drive clk_hv 200
+xcomparator vfb vref clk_hv nbias cmp vdd 0 comparator
 
 .control
 set num_threads=1
