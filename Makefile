@@ -7,7 +7,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists schematics rtl saves setup test clean regulate doubler-check reenable
+.PHONY: all netlists schematics rtl saves setup test clean regulate doubler-check reenable crossings disable-cases
 
 all: netlists rtl saves
 
@@ -48,7 +48,7 @@ clean:
 	rm -rf build
 
 # benches that judge every transistor store only its terminal nodes
-SAVED := doubler stress reenable phase_gen
+SAVED := doubler stress reenable reenable_noload reenable_short reenable_short_noload phase_gen
 saves: $(SAVED:%=build/saves/%.spice)
 
 build/saves/%.spice: benches/%.sp benches/netlist.py $(NETLISTS) $(wildcard spice/*.spice) benches/ullboost_tb.spice
@@ -66,3 +66,34 @@ doubler-check: all
 reenable: all
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/ullboost.toml reenable --corner $$corner --out build/signoff/reenable_$$corner; done
+
+# the four disable cases at the three corners, three runs at once
+DISABLE_CASES := reenable_short reenable_short_noload reenable reenable_noload
+
+disable-cases: all
+	for case in $(DISABLE_CASES); do for corner in tt slow_cold fast_hot; do echo $$case $$corner; done; done | \
+	  xargs -P 3 -L 1 sh -c 'signoff sim signoff/ullboost.toml $$0 --corner $$1 -j 1 \
+	    --out build/signoff/$${0}_$$1 > build/signoff/$${0}_$$1.log 2>&1 \
+	    || { echo "$$0 at $$1 failed, see build/signoff/$${0}_$$1.log"; exit 1; }'
+
+# every block bench at the crossings of process, passives, supply and temperature, three runs at once
+CROSSING_BENCHES := doubler rail phase_gen delay_cell comparator divider level_up level_static \
+  comparator_stress level_up_stress
+CROSSINGS := slow_cold fast_hot_3v0 fast_hot_wcs slow_cold_bcs
+CROSSING_slow_cold := signoff/ullboost.toml --corner slow_cold
+CROSSING_fast_hot_3v0 := signoff/ullboost.toml --corner fast_hot --at vdd=3.0
+CROSSING_fast_hot_wcs := benches/crossings.toml --corner fast_hot_wcs
+CROSSING_slow_cold_bcs := benches/crossings.toml --corner slow_cold_bcs
+CROSSING_JOBS ?= 3
+
+# the stress benches hold the stress row's 3.6 V at every corner, so signoff refuses them a vdd of 3.0
+CROSSING_SKIP_fast_hot_3v0 := comparator_stress level_up_stress
+
+crossings: all
+	@mkdir -p build/crossings
+	printf '%s\n' $(foreach crossing,$(CROSSINGS),$(foreach bench,$(filter-out $(CROSSING_SKIP_$(crossing)),$(CROSSING_BENCHES)),\
+	  "$(crossing) $(bench) $(CROSSING_$(crossing))")) | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'crossing=$$0 bench=$$1; shift; \
+	    signoff sim "$$@" $$bench --samples 0 -j 1 --out build/signoff/crossing_$${crossing}_$$bench \
+	      > build/crossings/$${crossing}_$$bench.log 2>&1 \
+	    || { echo "$$bench at $$crossing failed, see build/crossings/$${crossing}_$$bench.log"; exit 1; }'

@@ -11,7 +11,8 @@ bclk clk_s 0 v = {vdd_core} * v(clk_free) * v(clk_gate)
 ven en_s 0 pwl(0 {vdd_core} 1.5u {vdd_core} 1.5005u 0 32.5u 0 32.5005u {vdd_core})
 
 * near-steady start in regulation
-.ic v(vout)=6.05 v(xdut.vmid)=4.4
+* vpump starts near its level too, because without it the operating point fails at tt
+.ic v(vout)=6.05 v(xdut.vmid)=4.4 v(xdut.vpump)=2.7
 .include $ROOT/build/saves/reenable.spice
 
 .control

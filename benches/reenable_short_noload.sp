@@ -1,0 +1,22 @@
+terminal pairs of every transistor at a 3.6 V supply: regulation, 1 us off and a re-enable, no load
+.include $ROOT/spice/pump.spice
+.include $ROOT/spice/ullboost.spice
+.param iload=0 vsupply=3.6
+.include $ROOT/benches/ullboost_tb.spice
+
+* the clock runs throughout, because the system stops it only from 1 us after en falls to 1 us before it rises
+vclk clk_s 0 pulse(0 {vdd_core} 50n 0.5n 0.5n 49.5n 100n)
+ven en_s 0 pwl(0 {vdd_core} 1.5u {vdd_core} 1.5005u 0 2.5u 0 2.5005u {vdd_core})
+
+* near-steady start in regulation
+* vpump starts near its level too, because without it the operating point fails at tt
+.ic v(vout)=6.05 v(xdut.vmid)=4.4 v(xdut.vpump)=2.7
+.include $ROOT/build/saves/reenable_short_noload.spice
+
+.control
+set num_threads=1
+save v(ready) v(xdut.en_sync)
+tran 1n 7u 0 4n
+write stress.raw
+.endc
+.end

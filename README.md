@@ -99,7 +99,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 51 to 56 s of one thread in regulation and 84 to 102 s in start-up and stress, so CI takes about 35 minutes on eight cores, over its aim of 30 (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`.
+`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 51 to 56 s of one thread in regulation and 84 to 102 s in start-up and stress, so CI takes about 35 minutes on eight cores, over its aim of 30 (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`. `make disable-cases` runs that case and the three other disable cases (no load, and 1 us off with and without load) at the three corners, and `make crossings` runs every block bench at the crossings of doc/crossings.rst. Neither is part of CI.
 
 ## Open items
 
