@@ -59,9 +59,10 @@ Findings of the first review
        threshold of its input, so vmid follows vout down while the pump is off. There are no precharge
        switches to hold at a level (see S1 and S2).
      - phase_gen bench (rest_ok 1 from a transient at every corner, toggles moving while disabled).
-       The re-enable bench (``make reenable``: 10 uA, 30 us off, 3.6 V) prints the largest pair before,
-       during and after the time off. It is too long for CI and has not been run to its end yet, so the
-       case is open in signoff/pending.
+       The disable benches (``make disable-cases``, outside CI) print the largest pair before, during
+       and after the time off: at most 3.751 V from the disable edge in all four cases at the three
+       corners (schematic, see Disable cases). The run with 10 uA and 30 us off ends before the
+       hand-over at fast_hot.
    * - R5
      - With 0.5 pF on vmid, stage 1 runs ahead of stage 2 within an event and vmid reaches 6.9 V.
      - serious
@@ -118,11 +119,10 @@ Cases of the second reading
      - Fix and coverage
    * - S1
      - Disabling connects vout and vmid to a rail that cannot sink current.
-     - held for the plan, fixed in the design, run open
+     - held for the plan, fixed in the design, run
      - The design has no switch from vout or vmid to vpump. A disable leaves the doublers in the rest
-       state of phase_gen, and vout discharges through its load and the divider. The re-enable bench
-       (``make reenable``, 10 uA, 30 us off) covers it but has not been run to its end. It and the
-       cases without load and with a short off time are open in signoff/pending.
+       state of phase_gen, and vout discharges through its load and the divider. The disable benches
+       cover it, and every case met 3.8 V from the disable edge at every corner (see Disable cases).
    * - S2
      - en_hv, at vdd swing, can neither hold the stage 2 precharge switch off nor turn it on safely.
      - held for the plan, fixed
@@ -233,7 +233,7 @@ Each run is ``signoff sim signoff/ullboost.toml CASE --corner CORNER -j 1 --out 
 on the schematic. A 5 us copy of the 30 us deck at fast_hot first took 231 s, or 46 s of one thread a
 simulated microsecond, from which the 12 us runs were expected to take 10 to 15 minutes. They took 758
 to 847 s (63 to 71 s a simulated microsecond) with up to eight simulations on the machine. The 41 us
-runs at fast_hot took 1,238 s without load and RUNTIME_LOADED with 10 uA.
+runs took 843 to 1,238 s without load and 1,423 to 1,702 s with 10 uA.
 
 .. list-table::
    :header-rows: 1
@@ -283,27 +283,48 @@ runs at fast_hot took 1,238 s without load and RUNTIME_LOADED with 10 uA.
      - 3.704 V while off, phase_gen pass gate (xgen.xp1.xm2, drain to bulk), met
    * - 30 us off, 10 uA (reenable)
      - fast_hot
-     - LOADED_REG
-     - LOADED_OFF
-     - LOADED_ON
-     - LOADED_RESULT
+     - 3.714 V
+     - 3.704 V
+     - 3.711 V
+     - 3.711 V after the re-enable, phase_gen's first delay cell (xgen.xd1.xm3, drain to source), met.
+       The run ends at 41 us with the output at 5.89 V, before the hand-over
    * - 30 us off, no load (reenable_noload)
      - fast_hot
      - 3.693 V
      - 3.704 V
      - 3.710 V
      - 3.710 V after the re-enable, phase_gen's first delay cell (xgen.xd1.xm3, drain to source), met
-   * - 30 us off, either load
-     - tt, slow_cold
-     - not run
-     -
-     -
-     - Left for lack of time. Each 41 us run costs about 20 to 30 minutes of one thread.
+   * - 30 us off, no load (reenable_noload)
+     - tt
+     - 3.695 V
+     - 3.719 V
+     - 3.722 V
+     - 3.722 V after the re-enable, phase_gen's first delay cell (xgen.xd1.xm3, drain to source), met
+   * - 30 us off, no load (reenable_noload)
+     - slow_cold
+     - 3.717 V
+     - 3.751 V
+     - 3.732 V
+     - 3.751 V while off, toggle 0 level shifter (xls_toggle0.xm5, drain to source), met
+   * - 30 us off, 10 uA (reenable)
+     - tt
+     - 3.718 V
+     - 3.719 V
+     - 3.722 V
+     - 3.722 V after the re-enable, phase_gen's first delay cell (xgen.xd1.xm3, drain to source), met
+   * - 30 us off, 10 uA (reenable)
+     - slow_cold
+     - 3.750 V
+     - 3.751 V
+     - 3.751 V
+     - 3.751 V after the re-enable, toggle 1 level shifter (xls_toggle1.xm5, drain to source), met
 
 At 10 uA the output fell by 0.09 to 0.13 V before the first event after the 1 us re-enable, and the
 soft-start lifted it back. With no load the first events of the run left the output at 6.11 to 6.15 V,
 and it fell only 8 to 20 mV a microsecond, so no phase moved after 1 us and neither the disable nor the
 1 us re-enable launched an event. Those runs show the idle pairs of a disable alone. After 30 us off
-without load the output had fallen to 5.57 V at fast_hot, and the soft-start ran again. The largest
-pairs sit in the level shifters of the toggles and in phase_gen's first delay cell, at most 3.751 V,
-and none is in the doublers.
+without load the output had fallen to 5.82 to 5.92 V at tt and slow_cold and to 5.57 V at fast_hot,
+and with 10 uA to 2.94 to 3.02 V. The soft-start ran again in each. With 10 uA it handed over to
+regulation at tt and slow_cold, where the output stood at 6.18 and 6.37 V at 40.5 us, but not by the
+end of the run at fast_hot. The largest pairs sit in the level shifters of en and the toggles and in
+phase_gen's first delay cell, at most 3.751 V, and none is in the doublers.
