@@ -195,8 +195,9 @@ Findings of the review of the first whole circuit
        corner: every net of the pump and the rail and the output, 80 ns after the last event of a
        regulation cycle of a 7 us run (benches/state, written by make settled-state). The first cycle
        start then comes at 0.8 to 1.1 us, and vmid stays within 4 mV of its level from there on.
-     - Regulation bench on the extracted doubler and driver (one ``signoff sim`` a corner): 30.8, 37.6
-       and 24.8% at tt, slow_cold and fast_hot. Mismatch samples are not judged for efficiency, open in
+     - Regulation bench, clean-clone CI check with the extracted doubler and driver: 30.8, 37.3 and 24.8%
+       at tt, slow_cold and fast_hot. Ten of the fifteen mismatch samples settle within the 0.5% and read
+       30.7 to 38.1%, every one over 20%. No row judges efficiency under mismatch, open in
        signoff/pending (pump_strength_mismatch).
    * - D5
      - A whole-circuit microsecond cost 240 to 400 s, because phase_gen, the comparator and the shifters
@@ -233,8 +234,8 @@ Findings of the review of the first whole circuit
      - serious
      - A weak keeper on each reset node (MKa, MKb) from the stage input, gated by its own top, lifts a
        reset node that a low top has left behind.
-     - Stress bench at slow_cold and 3.6 V (``signoff sim``, schematic): largest pair 3.751 V, hand-over
-       7.45 us after enable. The stress row at every corner in CI.
+     - Stress bench at 3.6 V, clean-clone CI check with the extracted doubler and driver: largest pair
+       3.726, 3.754 and 3.715 V at tt, slow_cold and fast_hot, all in level shifters and phase_gen.
 
 Disable cases
 -------------

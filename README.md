@@ -16,37 +16,39 @@ ullboost is a regulated 6.0 V bias charge pump for the capacitive MEMS gyroscope
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. None comes from an extracted layout yet, because the doubler stages and drivers are not drawn, so the rows that the specification states as extracted are shown on the schematic. "CI check" marks the `.ci/run` of a clean clone of the present circuit (2,102 s on eight cores; its only failure, a planted fault whose patch had lost its first lines, is mended, and no circuit or bench changed after it). "sim" marks a single `signoff sim` run of one bench at one corner of the same circuit. Each sign-off run writes its own table (build/signoff/ullboost/spec/table.md).
+"CI check" marks the `.ci/run` of a clean clone of the present design (3,450 s on eight cores). Its whole-circuit benches simulate the doubler and the driver from their capacitance extraction and every other cell from its schematic; signoff labels such a row "met on the schematic", because not every cell is drawn. "sim" marks a single `signoff sim` run of one bench at one corner. Each sign-off run writes its own table (build/signoff/ullboost/spec/table.md).
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.018 V | 6.016 V | 6.013 V | CI check, regulation |
-| ripple peak to peak at 10 uA | 150 mV | 92.3 mV | 84.7 mV | 59.6 mV | CI check, regulation |
-| efficiency at 10 uA | 20% (30% stretch) | 30.8% | 40.7% | 26.2%, stretch missed | CI check, regulation |
-| supply current at 10 uA | | 61.1 uA | 49.8 uA | 64.3 uA | CI check, regulation |
-| of which rail and pump, generator, comparator and divider, shifters | | 48.1, 2.7, 7.3, 2.0 uA | 39.0, 1.5, 6.4, 1.9 uA | 48.4, 3.7, 8.8, 2.3 uA | CI check, regulation |
-| largest event step | | 44.8 mV | 77.4 mV | 50.9 mV | CI check, regulation |
-| mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 5.995 to 6.027 V | 6.000 to 6.028 V | 5.994 to 6.035 V | CI check, regulation |
-| efficiency under mismatch, 5 samples a corner | | 29.2 to 32.9% | 34.3 to 40.8% | 22.2 to 26.2% | CI check, regulation |
-| start-up, enable to within 2% | 15 us | 6.87 us | 9.66 us | 6.27 us | CI check, startup |
-| overshoot after the hand-over | | 171 mV | 355 mV | 49.5 mV | CI check, startup |
-| largest terminal pair at 3.6 V | 3.8 V | 3.72 V, phase_gen delay cell | 4.94 V, stage 2 reset switch, unmet | 3.71 V, phase_gen delay cell | CI check, stress |
-| supply current with no load | 50 uA at tt | 19.3 uA | | | CI check, quiescent |
-| comparator offset sigma, 30 samples | 4 mV | 0.926 mV | 0.891 mV | 1.460 mV | CI check, comparator |
+| mean output at 10 uA, mid trim code | 5.88 to 6.12 V | 6.010 V | 6.013 V | 6.011 V | CI check, regulation, extracted core |
+| ripple peak to peak at 10 uA | 150 mV | 55.1 mV | 55.5 mV | 50.4 mV | CI check, regulation, extracted core |
+| efficiency at 10 uA | 20% (30% stretch) | 30.8% | 37.3% | 24.8%, stretch missed | CI check, regulation, extracted core |
+| supply current at 10 uA | | 59.5 uA | 53.1 uA | 67.5 uA | CI check, regulation, extracted core |
+| of which rail and pump, generator, comparator and divider, shifters | | 46.4, 2.7, 7.3, 2.0 uA | 42.0, 1.8, 6.4, 1.9 uA | 51.1, 4.1, 8.9, 2.4 uA | CI check, regulation, extracted core |
+| largest event step | | 42.8 mV | 46.3 mV | 36.0 mV | CI check, regulation, extracted core |
+| mean output under mismatch, 5 samples a corner | 5.88 to 6.12 V | 6.009 to 6.031 V | 6.010 to 6.033 V | 6.008 to 6.030 V | CI check, regulation, extracted core |
+| efficiency under mismatch, samples with settled reservoirs | | 30.7 to 31.2% (3 of 5) | 37.1 to 38.1% (4 of 5) | 24.7 to 24.8% (3 of 5) | CI check, regulation, extracted core |
+| start-up, enable to within 2% | 15 us | 7.71 us | 8.22 us | 6.92 us | CI check, startup, extracted core |
+| overshoot after the hand-over | | 175 mV | 216 mV | 21 mV | CI check, startup, extracted core |
+| largest terminal pair at 3.6 V | 3.8 V | 3.726 V | 3.754 V | 3.715 V | CI check, stress, extracted core |
+| supply current with no load | 50 uA at tt | 22.4 uA | | | CI check, quiescent, extracted core |
+| comparator offset sigma, 30 samples | 4 mV | 0.909 mV | 0.864 mV, row voided | 1.544 mV | CI check, comparator (sample sigma of the printed offsets) |
 | rail phase margin, worst of vfb and load | 45 deg | 68.2 deg | 63.7 deg | 74.8 deg | CI check, rail |
 | vpump at vfb = 0 and 1.2 V | | 1.50 and 2.70 V | 1.61 and 2.81 V | 1.38 and 2.58 V | CI check, rail |
-| unregulated output over a Dickson pump | 1.5 V stretch | | 2.62 V | | CI check, dickson |
-| largest pair of a doubler or driver device, bench supply | | 3.32 V | 3.52 V | 3.62 V | sim, doubler |
-| reverse charge of an output switch | 5% of an event | 3.83% | 4.37% | 3.44% | sim, doubler |
+| unregulated output over a Dickson pump | 1.5 V stretch | | 1.53 V | | CI check, dickson, extracted core |
+| largest pair of a doubler or driver device, bench supply | | 3.32 V | 3.52 V | 3.62 V | sim, doubler, schematic |
+| reverse charge of an output switch | 5% of an event | 3.85% | 4.44% | 3.50% | sim, doubler, schematic |
 | controller bench failures | 0 | 0 | | | CI check, logic |
 | controller setup and hold slack, 5% derate | 0 ns | 29.16 and 0.201 ns | | | CI check, flow |
 | controller routing and DRC violations | 0 | 0 | | | CI check, flow |
 
+The efficiency is read over at least four whole regulation cycles, from a start at the settled state of each corner (benches/state), and only where vmid's and the rail's reservoirs change by less than 0.5% of the output energy over that window. Five of the fifteen mismatch samples, which settle a little away from their corner's nominal state, were refused an efficiency on that ground. The comparator_offset row is open in signoff/pending: one of its 90 runs (slow_cold, sample 25) stopped with a time step too small after the divider's capacitors grew, so signoff voids the row. The sigmas in the table are computed from the offsets that the runs printed. The Dickson stretch figure fell from 2.62 V in the previous check to 1.53 V, and its operating point converged only through ngspice's transient fallback; the cause has not been traced. Start-up and stress at the disable and re-enable cases, and each block at the crossings of the corners, are in doc/design_review.rst and doc/crossings.rst.
+
 ![Output and bottom plates in regulation at tt](doc/plots/regulation_tt.png)
 
-The output and the two bottom plates of the regulation bench at tt (CI check, schematic), drawn by tools/plot_regulation.py from the run's table. The run starts at 6.0 V with vmid at 4.3 V and vpump at 2.7 V. The first two events lift the output to 6.17 V, and from 2.2 us on each event raises it by 40 to 50 mV while the 10 uA load draws it down between events. The bottom plates swing between 0 and vpump, about 2.7 V.
+The output and the two bottom plates of the regulation bench at tt (CI check, extracted core), drawn by tools/plot_regulation.py from the run's table. The run starts from the settled state, with the output at 6.03 V after the last event of a regulation cycle. Each event raises it by about 45 mV, and the 10 uA load draws it down for about 0.5 us until the comparator grants the next. The bottom plates swing between 0 and vpump, about 2.75 V.
 
-The stress row is open in signoff/pending. At slow_cold the reset switch of stage 2 sees 4.94 V from gate to bulk in full-rate start-up, where an unrefilled top plate leaves its strobe node low and the strobe, now at vdd swing, takes it 2.5 V below vss (doc/notes/doubler-slow-cold-headroom.md). At tt and fast_hot the largest pair is in phase_gen's first delay cell. The output overshoots its final value after the hand-over by up to 355 mV at slow_cold, and the efficiency figure does not yet count the energy of the vmid and vpump reservoirs. Both are open items too. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
+The output overshoots its final value after the hand-over by up to 216 mV at slow_cold. Part of it was vfb lagging the output under the comparator's load, which the divider's compensation now includes (doc/notes/startup-overshoot-divider-lag.md), and the rest is open in signoff/pending. The controller's own power, 7.4 uW at the slow and 11.2 uW at the fast corner from the flow's report with default activity, is not in these efficiencies.
 
 ## Layout
 
@@ -115,7 +117,7 @@ The tests of the measurement scripts:
 
     make test
 
-`.ci/run` installs the Python packages, builds every netlist and the controller from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 51 to 56 s of one thread in regulation and 84 to 102 s in start-up and stress, so CI takes about 35 minutes on eight cores, over its aim of 30 (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, and the re-enable case after 30 us off, which is too long for CI, with `make reenable`. `make disable-cases` runs that case and the three other disable cases (no load, and 1 us off with and without load) at the three corners, and `make crossings` runs every block bench at the crossings of doc/crossings.rst. Neither is part of CI.
+`.ci/run` installs the Python packages, builds every netlist, the controller and the drawn layouts from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 82 to 89 s of one thread in regulation and 160 to 183 s in start-up and stress, so CI takes about 58 minutes on eight cores (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, the disable and re-enable cases with `make disable-cases`, the block benches at the crossings of the corners with `make crossings`, and the settled states that the regulation bench starts from are written by `make settled-state`.
 
 ## Open items
 
