@@ -197,7 +197,7 @@ Findings of the review of the first whole circuit
        start then comes at 0.8 to 1.1 us, and vmid stays within 4 mV of its level from there on.
      - Regulation bench, clean-clone CI check with the extracted doubler and driver: 30.8, 37.3 and 24.8%
        at tt, slow_cold and fast_hot. Ten of the fifteen mismatch samples settle within the 0.5% and read
-       30.7 to 38.1%, every one over 20%. No row judges efficiency under mismatch, open in
+       24.7 to 38.1%, every one over 20%. No row judges efficiency under mismatch, open in
        signoff/pending (pump_strength_mismatch).
    * - D5
      - A whole-circuit microsecond cost 240 to 400 s, because phase_gen, the comparator and the shifters
