@@ -4,8 +4,9 @@ Design review
 The plan of ullboost was reviewed before design work by reviewers who had no part in it. Their findings
 R1 to R10 are kept below with the fix as it was built and the test or run that covers each one. A second
 reading of the plan gave the cases S1 to S4, entered in the second table, and a review of the first whole
-circuit gave the findings D1 to D6 of the third. A status names the run that made it, and every figure
-is from the schematic with estimated wire loads. Nothing here comes from an extracted layout yet.
+circuit gave the findings D1 to D6 of the third. A status names the run that made it and says whether
+its figures come from the schematic with estimated wire loads or from the whole circuit with the
+doubler and driver extracted (the extracted core).
 
 Findings of the first review
 ----------------------------

@@ -1,6 +1,6 @@
 # phase_gen
 
-phase_gen turns each change of the controller's toggles into one pumping event, a fixed sequence of the six phases that drive both doublers through the driver. It has no clock and no state of its own. All devices are sg13_hv on vdd, and the logic is built from transmission gates and inverters, so every node is driven at all times and no gate has a series stack. The cells are cells/phase_gen.py, cells/delay_cell.py and the small logic cells cells/pg_*.py.
+phase_gen turns each change of the controller's toggles into one pumping event, a fixed sequence of the six phases that drive both doublers through the driver. It has no clock and no state of its own. All devices are sg13_hv on vdd, and the logic is built from transmission gates and inverters, so every node is driven at all times and no gate has a series stack. The cells are cells/phase_gen.sch, cells/delay_cell.sch and the small logic cells cells/pg_*.sch.
 
 ## Ports
 
