@@ -206,9 +206,9 @@ Findings of the review of the first whole circuit
      - serious
      - Clockless phase_gen with 119 transistors, static trim shifters of six transistors, four-clock
        soft-start steps (doc/notes/sim-speed.md).
-     - Clean-clone CI check with eight runs at once: 51 to 56 s a simulated microsecond in regulation,
-       84 to 102 s in start-up and stress, 2,102 s for the whole check. Still over the plan's 30 s, open
-       in signoff/pending (sim_speed).
+     - Clean-clone CI check with eight runs at once, on the extracted doubler and driver: 82 to 89 s a
+       simulated microsecond in regulation, 160 to 183 s in start-up and stress, 3,450 s for the whole
+       check. Still over the plan's 30 s, open in signoff/pending (sim_speed).
    * - D6
      - The efficiency measurement counts the energy that the vmid and vpump reservoirs give up while
        they settle, so it reads high.
