@@ -1,11 +1,6 @@
 # all-PMOS doubler, half a left and half b right of x = 0, shared precharge diode on the axis
 source [file join [file dirname [info script]] paint.tcl]
-file mkdir build/layout
-cd build/layout
-foreach old [glob -nocomplain doubler*.mag doubler.gds] {file delete $old}
-load doubler -force
-units microns
-snap internal
+new_cell doubler
 
 # every generated cell is made once and placed by its centre, so both halves use the same cells
 set cells [dict create]

@@ -1,11 +1,6 @@
 # plate and boost driver, channels a left and b right of x = 0
 source [file join [file dirname [info script]] paint.tcl]
-file mkdir build/layout
-cd build/layout
-foreach old [glob -nocomplain driver*.mag driver.gds] {file delete $old}
-load driver -force
-units microns
-snap internal
+new_cell driver
 
 # devices
 # every device cell is generated once and placed by its centre, so both sides use the same cell

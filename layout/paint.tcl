@@ -1,3 +1,13 @@
+# a fresh cell of this name in build/layout, its old output deleted first
+proc new_cell {name} {
+    file mkdir build/layout
+    cd build/layout
+    foreach old [glob -nocomplain $name*.mag $name.gds] {file delete $old}
+    load $name -force
+    units microns
+    snap internal
+}
+
 proc um {value} {return [format "%.3fum" $value]}
 
 proc rect {layer x1 y1 x2 y2} {
