@@ -1,4 +1,5 @@
 """Block simulations for the model's command benches: corner headers and ngspice runs."""
+import functools
 import os
 import pathlib
 import re
@@ -6,7 +7,7 @@ import subprocess
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"could not find|unknown subckt|singular matrix|run simulation\(s\) aborted",
+                     r"could not find|unknown subckt|singular matrix",
                      re.IGNORECASE)
 
 
@@ -21,6 +22,7 @@ def environment(name):
     return value
 
 
+@functools.lru_cache(maxsize=None)
 def _sections(library):
     text = pathlib.Path(library).read_text(errors="replace")
     return {match.lower() for match in re.findall(r"^\s*\.lib\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
