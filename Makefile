@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl saves layout setup test clean regulate doubler-check reenable settled-state crossings disable-cases
+.PHONY: all netlists rtl saves layout setup test clean regulate doubler-check reenable settled-state crossings disable-cases datasheet
 
 all: netlists rtl saves layout
 
@@ -61,6 +61,12 @@ test: setup
 
 clean:
 	rm -rf build
+
+# datasheet tables, README results and plots from the last signoff run; --without-model only while the model rows are open
+DATASHEET_RUN ?= build/signoff/ullboost
+DATASHEET_OPTIONS ?=
+datasheet: setup
+	$(PYTHON) tools/datasheet.py $(DATASHEET_RUN) $(DATASHEET_OPTIONS)
 
 # benches that judge every transistor store only its terminal nodes
 SAVED := doubler stress reenable reenable_noload reenable_short reenable_short_noload phase_gen
