@@ -496,6 +496,8 @@ def characteristics_rst(lines, run):
         body.append((label, condition(line), line.minimum, line.typical, line.maximum,
                      line.unit or "count", line.limit, line.source))
     for cells in body:
+        # a lone % would read as a section underline
+        cells = [f"\\{cell}" if cell == "%" else cell for cell in cells]
         out.append(f"   * - {cells[0]}")
         out.extend(f"     - {cell}" for cell in cells[1:])
     open_lines = [line for line in lines if line.open_reason]
