@@ -292,3 +292,22 @@ def test_a_missing_model_corner_fails_the_run(tmp_path, capsys):
     assert status == 1
     assert "model/slow_cold/model.json" in capsys.readouterr().err
     assert readme.read_text() == (CASES / "README.md").read_text()
+
+
+def test_a_lone_percent_is_escaped(tmp_path):
+    table = datasheet.characteristics_rst(lines_of(case_values(), tmp_path=tmp_path), "run")
+    assert "     - \\%\n" in table
+    assert "     - %\n" not in table
+
+
+def test_committed_tables_match_their_data(tmp_path):
+    data = ROOT / "doc" / "data"
+    readme = tmp_path / "README.md"
+    shutil.copy(ROOT / "README.md", readme)
+    options = [] if (data / "model").is_dir() else ["--without-model"]
+    status = datasheet.main(["--data", str(data), "--doc", str(tmp_path / "doc"), "--readme", str(readme),
+                             *options])
+    assert status == 0
+    assert readme.read_text() == (ROOT / "README.md").read_text()
+    assert ((tmp_path / "doc" / "datasheet_characteristics.rst").read_text()
+            == (ROOT / "doc" / "datasheet_characteristics.rst").read_text())

@@ -135,6 +135,10 @@ The tests of the measurement scripts:
 
     make test
 
+The datasheet's characteristics table (doc/datasheet_characteristics.rst), the results table above and the plots in doc/plots, from the output folder of the last `signoff run` (build/signoff/ullboost). The values and the model's files that it read are copied to doc/data, and `python3 tools/datasheet.py --data doc/data` rebuilds the tables from that copy alone:
+
+    make datasheet
+
 `.ci/run` installs the Python packages, builds every netlist, the controller and the drawn layouts from source, runs `make test` and then `signoff run` on every configuration in signoff/, and prints the open items and each bench's time with its seconds per simulated microsecond. With eight runs at once a whole-circuit microsecond costs 82 to 89 s of one thread in regulation and 160 to 183 s in start-up and stress, so CI takes about 58 minutes on eight cores (doc/notes/sim-speed.md). The doubler checks of the design review run with `make doubler-check`, the disable and re-enable cases with `make disable-cases`, the block benches at the crossings of the corners with `make crossings`, and the settled states that the regulation bench starts from are written by `make settled-state`.
 
 ## Open items
