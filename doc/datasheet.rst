@@ -59,11 +59,11 @@ level shifter brings to the pump domain as en_hv. After en rises the controller 
 It grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, as
 long as the comparator reports the output low. The first decision that reports it high ends the
 soft-start, and the controller asserts ready on the edge that samples it and grants nothing on that
-edge. Up to three events granted on older decisions still launch after the last low decision, which
-is the source of the overshoot at the hand-over (see Open items).
+edge. Up to three events granted on older decisions still launch after the last low decision. The
+output overshoots at this hand-over, which is listed under Open items.
 
-During start-up vfb is low, and the rail holds vpump near 1.5 V. The first events therefore move
-little charge and stress nothing. vpump rises with the output until it reaches its regulation level.
+During start-up vfb is low, so the rail holds vpump low as well, and the first events move little
+charge and stress nothing. vpump rises with the output until it reaches its regulation level.
 
 Regulation
 ~~~~~~~~~~
@@ -72,7 +72,7 @@ The comparator samples vfb against vref on each falling clock edge, and the cont
 decision on the next rising edge. In regulation the controller grants at most one event a clock, and
 only on a low decision. A granted event flips toggle[0] on a rising or toggle[1] on a falling edge,
 and phase_gen runs one event on every change of their exclusive OR. An event moves both doublers by
-half a cycle and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only
+half a cycle. phase_gen has no clock, so a clock that grants nothing moves only
 the comparator and the clock's level shifter.
 
 Within an event the input switch of the rising side turns off first, then its bottom plate rises and
@@ -80,9 +80,11 @@ then the other bottom plate falls. The bottom plates overlap, so the output swit
 backwards. The gate of the falling side's input switch is reset to the stage input by a narrow strobe
 and then boosted one rail step below it.
 
-The rail regulates vpump to vref + vfb plus about 0.3 V, which is about 2.7 V in regulation at tt.
-The drivers and the input of stage 1 run from vpump, so the open-circuit output is about three times
-vpump at every supply.
+The rail regulates vpump to vref + vfb plus an offset of about 0.3 V, set by a 0.25 uA sink in the
+rail, because the doublers' gate reset needs a rail near two thresholds at slow_cold. The rail bench
+of the CI check (schematic, driver extracted) gave vpump of 1.50 V at vfb = 0 and 2.70 V at 1.2 V at
+tt. The drivers and the input of stage 1 run from vpump, so the open-circuit output is about three
+times vpump at every supply.
 
 Disable
 ~~~~~~~
@@ -228,7 +230,7 @@ Waveforms
    Start-up into 100 pF and 10 uA at tt, en rising at 1 us. Start-up bench, schematic with the
    doubler and driver extracted, clean-clone CI check.
 
-vpump starts near 1.5 V and rises with the output during soft-start. ready rises at the hand-over, and
+vpump starts low and rises with the output during soft-start. ready rises at the hand-over, and
 the output then settles from its overshoot within the start-up time of the table.
 
 .. figure:: plots/regulation_tt.png
