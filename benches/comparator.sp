@@ -1,8 +1,9 @@
 comparator offset by bisection of the divider input, decision time and supply current
 
-* tighter than the configuration's reltol=3e-4: with it, about one mismatch run in 30 stops with a time
-* step too small at nbias while the latch regenerates near its trip point
-.options reltol=1e-4
+* tighter than the configuration's reltol=3e-4, because a bisection step can land within a few uV of
+* the trip point, and the latch then sits balanced for about 5 ns after its strobe. At 3e-4 and at 1e-4
+* such a step stops with a time step too small (reported at nbias) in about one run in 30
+.options reltol=5e-5
 
 vsupply vdd 0 {vdd}
 vcore vdd_core 0 {vdd_core}
