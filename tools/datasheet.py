@@ -655,7 +655,7 @@ def main(argv=None):
     parser.add_argument("--run", default=CI_RUN, help="name of the run, for the tables")
     parser.add_argument("--without-model", action="store_true",
                         help="leave out the model's plots and files, allowed while its rows are open")
-    parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--pending", help="open items of the run; default signoff/pending, or the copy beside --data")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
@@ -672,7 +672,8 @@ def run(args):
     spec_folder = pathlib.Path(args.data) if args.data else pathlib.Path(args.run_folder) / "spec"
     doc = pathlib.Path(args.doc)
     corners, limit_rows = read_limits()
-    pending = read_pending(args.pending)
+    pending_path = pathlib.Path(args.pending) if args.pending else (spec_folder / "pending" if args.data else PENDING)
+    pending = read_pending(pending_path)
     values_path = spec_folder / "values.csv"
     values = read_values(values_path, corners)
     extractions = bench_extractions()
@@ -714,6 +715,7 @@ def run(args):
             shutil.rmtree(data)
         data.mkdir(parents=True)
         shutil.copy(values_path, data / "values.csv")
+        shutil.copy(pending_path, data / "pending")
         for corner in models:
             target = data / MODEL_BENCH / corner
             target.mkdir(parents=True)
