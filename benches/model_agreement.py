@@ -9,8 +9,6 @@ import shlex
 import sys
 import tomllib
 
-import numpy as np
-
 BENCHES = pathlib.Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(BENCHES))
@@ -21,7 +19,6 @@ import regulation  # noqa: E402
 from model import power  # noqa: E402
 
 LOAD = 10e-6
-CURVE = np.linspace(0, 40e-6, 81)
 CONFIGURATION = ROOT / "signoff" / "ullboost.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
@@ -93,7 +90,6 @@ def main():
         measured = pump_blocks.power_parameters(header_text, netlist_path, folder / "blocks")
         parameters = power.complete(measured)
         point = power.operating_point(parameters, LOAD)
-        eta, v_out = power.efficiency_curve(parameters, CURVE)
 
         blocks.run(regulation_deck(header_text, netlist_path), folder / "regulation", "regulation")
         transistor = regulation_figures(folder / "regulation")
@@ -113,6 +109,10 @@ def main():
         "events_per_us_model": 1e-6 * point["f_event"],
         "events_per_us_transistor": transistor["events_per_us"],
     }
+    for group, current in power.block_currents(parameters, point).items():
+        if group != "bias":
+            figures[f"idd_{group}_model_ua"] = 1e6 * current
+            figures[f"idd_{group}_transistor_ua"] = transistor[f"idd_{group}_ua"]
     for key, (name, scale) in FIGURES.items():
         figures[name] = scale * parameters[key]
     for name, value in figures.items():
@@ -120,9 +120,7 @@ def main():
 
     curve = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
-        "load_ua": [round(1e6 * load, 6) for load in CURVE],
-        "eff_pct": [100 * value for value in eta],
-        "vout_v": [float(value) for value in v_out],
+        **power.curve_entry(parameters),
         "transistor": {"load_ua": 1e6 * LOAD, "eff_pct": transistor["eff_pct"]},
         "parameters": {name: figures[name] for _, (name, _) in FIGURES.items()},
     }

@@ -15,6 +15,9 @@ CURRENT_RATIO = 3
 # one fly capacitor: nine 21 um cap_cmim units at the kit's typical 1.5 fF/um2 and 40 aF/um
 FLY_CAPACITANCE = 9 * (21e-6 * 21e-6 * 1.5e-3 + 4 * 21e-6 * 40e-12)
 
+# the datasheet's curve, to four times the nominal 10 uA
+CURVE_LOADS = np.linspace(0, 40e-6, 81)
+
 # both stages share the two bottom plates, so a rising plate lifts one fly capacitor of each stage
 RISING_FLY_CAPACITORS = 2
 
@@ -183,8 +186,24 @@ def operating_point(parameters, i_load):
     i_static = static_current(p["i_bias"], p["i_rail_static"], p["i_gen_static"], p["i_toggle_static"],
                               p["i_cmp_static"], p["i_shift_static"])
     i_dd = supply_current(i_out, f_event, q_overhead, i_clock, i_static)
-    return {"v_out": v_out, "i_dd": i_dd, "f_event": f_event, "q_event": q_event,
+    return {"i_load": i_load, "v_out": v_out, "i_dd": i_dd, "f_event": f_event, "q_event": q_event,
             "eta": efficiency(v_out, i_load, p["v_dd"], i_dd)}
+
+
+def block_currents(parameters, point):
+    """Supply current of each metered group of ullboost_core at an operating point: rail and pump,
+    phase generator, comparator and divider, level shifters, and the bias source."""
+    p = parameters
+    i_out = pump_current(point["i_load"], p["i_div"], p.get("i_leak", 0.0))
+    return {
+        "rail": rail_current(i_out) + point["f_event"] * plate_charge(p["q_rail_event"], p["q_event"])
+        + p["i_rail_static"],
+        "gen": point["f_event"] * p["q_gen_event"] + p["i_gen_static"],
+        "cmp": p["f_clock"] * p["q_cmp_clock"] + p["i_cmp_static"],
+        "ls": p["f_clock"] * p["q_shift_clock"] + point["f_event"] * p["q_toggle_event"]
+        + p["i_toggle_static"] + p["i_shift_static"],
+        "bias": p["i_bias"],
+    }
 
 
 def derived(parameters):
@@ -209,3 +228,11 @@ def efficiency_curve(parameters, loads):
     """eta and V_out over a list of loads."""
     points = [operating_point(parameters, float(load)) for load in loads]
     return np.array([point["eta"] for point in points]), np.array([point["v_out"] for point in points])
+
+
+def curve_entry(parameters, loads=CURVE_LOADS):
+    """The efficiency curve as the benches write it: load in uA, efficiency in percent, output in V."""
+    eta, v_out = efficiency_curve(parameters, loads)
+    return {"load_ua": [round(1e6 * float(load), 6) for load in loads],
+            "eff_pct": [100 * float(value) for value in eta],
+            "vout_v": [float(value) for value in v_out]}

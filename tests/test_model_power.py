@@ -137,3 +137,20 @@ def test_missing_parameter_fails(missing):
 def test_nonpositive_supply_current_fails():
     with pytest.raises(ValueError):
         power.efficiency(6.0, 10e-6, 3.3, 0.0)
+
+
+def test_block_currents_add_up_to_the_supply_current():
+    p = parameters()
+    point = power.operating_point(p, 10e-6)
+    groups = power.block_currents(p, point)
+    assert sum(groups.values()) == pytest.approx(point["i_dd"], rel=1e-12)
+    assert groups["cmp"] == pytest.approx(3.1e-6 + F_CLOCK * 0.4e-12, rel=1e-12)
+
+
+def test_curve_entry_in_datasheet_units():
+    entry = power.curve_entry(parameters())
+    assert entry["load_ua"][0] == 0.0 and entry["load_ua"][-1] == 40.0
+    assert len(entry["load_ua"]) == len(entry["eff_pct"]) == len(entry["vout_v"])
+    index = entry["load_ua"].index(10.0)
+    assert entry["eff_pct"][index] == pytest.approx(100 * power.operating_point(parameters(), 10e-6)["eta"])
+    assert entry["vout_v"][index] == 6.0

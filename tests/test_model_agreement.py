@@ -1,0 +1,33 @@
+import pathlib
+
+import pytest
+
+import model_agreement
+from blocks import BlockError
+
+CASES = pathlib.Path(__file__).parent / "cases" / "model_agreement"
+
+
+def test_expand_writes_includes_in_place():
+    text = model_agreement.expand((CASES / "deck.sp").read_text(), root=CASES)
+    lines = text.splitlines()
+    assert lines[0] == "deck with an include of the project"
+    assert ".subckt leaf a b" in lines and "x1 a b leaf" in lines
+    assert lines.index(".subckt leaf a b") < lines.index("x1 a b leaf")
+    assert f'sim_args=["{CASES}/build/ctrl"]' in text
+    assert "$ROOT" not in text and ".include" not in text
+
+
+def test_expand_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(BlockError, match="no file"):
+        model_agreement.expand(".include $ROOT/spice/none.spice\n", root=tmp_path)
+
+
+def test_regulation_deck_keeps_the_bench_deck_under_the_header():
+    deck = model_agreement.regulation_deck("* tt\n.param vdd=3.3\n.param vdd_core=1.2\n", "/cells.spice")
+    lines = deck.splitlines()
+    assert lines[0].startswith("whole circuit in regulation")
+    assert lines[1:4] == ["* tt", ".param vdd=3.3", ".param vdd_core=1.2"]
+    assert lines[4] == ".include /cells.spice"
+    assert any(line.startswith("iload vout 0") for line in lines)
+    assert "$ROOT" not in deck
