@@ -264,8 +264,7 @@ def clock_deck(header_text, netlist_path, level, core):
 
 
 def charge(time, current, begin, end):
-    grid = np.concatenate([[begin], time[(time > begin) & (time < end)], [end]])
-    return float(np.trapezoid(np.interp(grid, time, current), grid))
+    return mean(time, current, begin, end) * (end - begin)
 
 
 def pump_charges(table, windows, events=MEASURED_EVENTS, mid_reservoir=MID_RESERVOIR, rail_reservoir=RAIL_RESERVOIR):

@@ -43,4 +43,14 @@ The `model_agreement` bench runs the block simulations and then the regulation b
 | level shifters | 2.00 uA | 2.03 uA |
 | events per us | 1.76 | 1.89 |
 
-The model's events carry 6.42 pC, while the regulation run's event rate gives 5.97 pC. In the block runs the events come one a clock, so vpump stands about 20 mV and vmid about 30 mV higher at each event than between the isolated events of regulation, and vout is held at 6.0 V where regulation fires at about 5.985 V. Fewer, larger events cost the model about 0.35 uA of per-event charge in the rail group. The comparator group is 0.3 uA under the whole circuit's. The model's other parameters at tt are R_out 24.9 kOhm, V_oc 7.60 V, Q_plate 2.70 pC, Q_gen 1.43 pC, Q_cmp 0.39 pC, Q_shift 0.18 pC, a static rail current of 6.75 uA, a comparator static current of 3.08 uA and I_div 1.18 uA.
+The model's events carry 6.42 pC, while the regulation run's event rate gives 5.97 pC. In the block runs the events come one a clock, so vpump stands about 20 mV and vmid about 30 mV higher at each event than between the isolated events of regulation, and vout is held at 6.0 V where regulation fires at about 5.985 V. Fewer, larger events cost the model about 0.35 uA of per-event charge in the rail group. The comparator group is 0.3 uA under the whole circuit's. The row judges tt alone. The same bench at the other two corners (one `signoff sim` each, same netlists) gave these figures.
+
+| Corner | Model | Transistors | Difference |
+|---|---|---|---|
+| tt | 31.38% | 30.82% | 0.55 pp |
+| slow_cold | 38.05% | 37.29% | 0.76 pp |
+| fast_hot | 25.13% | 24.79% | 0.34 pp |
+
+The block simulations take about 52 s of one thread at each corner and the whole circuit 195 to 220 s.
+
+The model's other parameters at tt are R_out 24.9 kOhm, V_oc 7.60 V, Q_plate 2.70 pC, Q_gen 1.43 pC, Q_cmp 0.39 pC, Q_shift 0.18 pC, a static rail current of 6.75 uA, a comparator static current of 3.08 uA and I_div 1.18 uA.
