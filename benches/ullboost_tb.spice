@@ -27,8 +27,11 @@ rtrim1 trim1_s trim1 200
 rtrim2 trim2_s trim2 200
 
 * load
+* the sink has about 0.1 V of compliance, as a real load has, so that before enable the output rests
+* near ground instead of being pulled below it through the doublers' junctions; above 0.3 V it draws
+* exactly iload
 cload vout 0 100p
-iload vout 0 {iload}
+bload vout 0 i = {iload} * 0.5 * (1 + tanh((v(vout) - 0.1) / 0.025))
 
 xdut vdd_rail vdd_gen vdd_cmp vdd_ls 0 vdd_core clk en trim0 trim1 trim2 trim3 vref ibias vout ready
 + ullboost_core

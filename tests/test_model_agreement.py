@@ -29,5 +29,5 @@ def test_regulation_deck_keeps_the_bench_deck_under_the_header():
     assert lines[0].startswith("whole circuit in regulation")
     assert lines[1:4] == ["* tt", ".param vdd=3.3", ".param vdd_core=1.2"]
     assert lines[4] == ".include /cells.spice"
-    assert any(line.startswith("iload vout 0") for line in lines)
+    assert any(line.startswith("bload vout 0") for line in lines)
     assert "$ROOT" not in deck
