@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl saves layout setup test clean regulate doubler-check reenable settled-state crossings disable-cases
+.PHONY: all netlists rtl saves layout setup test clean regulate doubler-check reenable settled-state crossings disable-cases model
 
 all: netlists rtl saves layout
 
@@ -83,6 +83,11 @@ settled-state: all
 	  $(PYTHON) benches/settled_state.py \
 	    build/signoff/state_$$corner/spec/regulation_state/$$corner/regulation_state.raw > build/state/$$corner.spice && \
 	  cp build/state/$$corner.spice benches/state/$$corner.spice || exit 1; done
+
+# the accuracy model's Monte Carlo and trim, one corner at a time
+model: setup all
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/ullboost.toml model --corner $$corner -j 1 --out build/signoff/model_$$corner || exit 1; done
 
 doubler-check: all
 	for corner in tt slow_cold fast_hot; do signoff sim signoff/ullboost.toml doubler --corner $$corner --schematic; done
