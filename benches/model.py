@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Monte Carlo of the output error before and after trim, and the output noise estimate, at one corner.
+"""Output error before and after trim over a Monte Carlo of the divider and comparator, and the noise estimate.
 
-Every sample is simulated as blocks at the trim condition (the corner's process at 3.3 V and 27 C)
-and at the corner's own supply and temperature. The comparator offset is found by transient
-bisection at the trim condition only. Its drift to the corner comes from the preamplifier's
-operating points, with the latch offset that the bisection implies held fixed.
+The comparator offset is bisected at the trim condition only. Its drift to the corner's supply and
+temperature comes from the preamplifier's operating points, with the latch offset held.
 """
 import json
-import os
 import pathlib
 import sys
 
