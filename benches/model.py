@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Output error before and after trim over a Monte Carlo of the divider and comparator, and the noise estimate.
 
-The comparator offset is bisected at the trim condition only. Its drift to the corner's supply and
-temperature comes from the preamplifier's operating points, with the latch offset held.
+The comparator offset is bisected at both conditions. The search at the corner starts from the
+offset that the preamplifier's operating points predict with the latch offset of the trim
+condition held, and the bench prints how far the bisection found it from that prediction.
 """
 import json
 import pathlib
@@ -19,13 +20,13 @@ import blocks  # noqa: E402
 import model_decks  # noqa: E402
 from model import accuracy, noise, regulation  # noqa: E402
 
-SAMPLES = 30
+SAMPLES = 24
 TRIM_VDD = 3.3
 TRIM_TEMP = 27.0
 
-# bisection about the preamplifier's balance: +-5 mv at vfb in 9 steps, 20 uv at the end
-SEARCH_SPAN = 5e-3
-SEARCH_STEPS = 9
+# bisection of +-4 mv at vfb in 8 steps, 31 uv at the end
+SEARCH_SPAN = 4e-3
+SEARCH_STEPS = 8
 
 PUMP_INPUT_RATIO = 3.0
 
@@ -39,12 +40,10 @@ def event_charge(corner, vdd, temp):
     return 6e-12 * 0.45
 
 
-def sample_figures(found, search):
+def sample_figures(found):
     """Ratios, divider current, preamplifier offset and gain, and the bisected offset of one run."""
     needed = [f"ratio_ppm_{code}" for code in range(accuracy.CODES)]
-    needed += ["idiv_na", "preamp_offset_uv", "preamp_gain"]
-    if search:
-        needed.append("offset_uv")
+    needed += ["idiv_na", "preamp_offset_uv", "preamp_gain", "offset_uv"]
     missing = [name for name in needed if name not in found]
     if missing:
         raise blocks.BlockError(f"the sample run printed no {', '.join(missing)}")
@@ -59,16 +58,15 @@ def sample_figures(found, search):
         "i_div": values["idiv_na"] * 1e-9,
         "offset_pre": values["preamp_offset_uv"] * 1e-6,
         "gain": values["preamp_gain"],
-        "offset": values["offset_uv"] * 1e-6 if search else None,
+        "offset": values["offset_uv"] * 1e-6,
     }
 
 
-def run_sample(header_path, netlist, folder, seed, condition, search):
+def run_sample(header_path, netlist, folder, seed, condition, latch, label):
     head = blocks.header(header_path, seed=seed, temp=condition[1], vdd=condition[0])
-    deck = model_decks.SAMPLE.format(header=head, netlist=netlist, search=int(search),
+    deck = model_decks.SAMPLE.format(header=head, netlist=netlist, latch=f"{latch:.6e}",
                                      span=SEARCH_SPAN, steps=SEARCH_STEPS)
-    name = f"sample_{seed}_{'trim' if search else 'corner'}"
-    return sample_figures(blocks.run(deck, folder, name), search)
+    return sample_figures(blocks.run(deck, folder, f"sample_{seed}_{label}"))
 
 
 def ripple_shift(q_event, i_div):
@@ -84,16 +82,17 @@ def trim_sample(trim, corner, q_trim, q_corner):
     shift_trim = ripple_shift(q_trim, trim["i_div"])
     shift_corner = ripple_shift(q_corner, corner["i_div"])
     latch = accuracy.latch_offset(trim["offset"], trim["offset_pre"], trim["gain"])
-    offset_corner = accuracy.comparator_offset(corner["offset_pre"], latch, corner["gain"])
+    predicted = accuracy.comparator_offset(corner["offset_pre"], latch, corner["gain"])
 
     measured = error_pct(trim["ratios"][accuracy.CODE_MID], trim["offset"], shift_trim)
     code = accuracy.trim_code(measured)
     return {
         "code": code,
-        "untrimmed": error_pct(corner["ratios"][accuracy.CODE_MID], offset_corner, shift_corner),
-        "trimmed": error_pct(corner["ratios"][code], offset_corner, shift_corner),
+        "untrimmed": error_pct(corner["ratios"][accuracy.CODE_MID], corner["offset"], shift_corner),
+        "trimmed": error_pct(corner["ratios"][code], corner["offset"], shift_corner),
         "offset_trim": trim["offset"],
-        "offset_corner": offset_corner,
+        "offset_corner": corner["offset"],
+        "relation_error": corner["offset"] - predicted,
         "step": float(accuracy.trim_step_pct(corner["ratios"])),
     }
 
@@ -150,15 +149,20 @@ def main():
     seeds = list(range(1, SAMPLES + 1))
     results = []
     for seed in seeds:
-        trim = run_sample(header_path, netlist, folder, seed, trim_condition, search=True)
-        corner = trim if same else run_sample(header_path, netlist, folder, seed, corner_condition, search=False)
+        trim = run_sample(header_path, netlist, folder, seed, trim_condition, 0.0, "trim")
+        if same:
+            corner = trim
+        else:
+            latch = accuracy.latch_offset(trim["offset"], trim["offset_pre"], trim["gain"])
+            corner = run_sample(header_path, netlist, folder, seed, corner_condition, latch, "corner")
         results.append(trim_sample(trim, corner, q_trim, q_corner))
 
     untrimmed = [result["untrimmed"] for result in results]
     trimmed = [result["trimmed"] for result in results]
     codes = [result["code"] for result in results]
-    offsets = np.array([result["offset_trim"] for result in results])
+    offsets = np.array([result["offset_corner"] for result in results])
     drift = np.array([result["offset_corner"] - result["offset_trim"] for result in results])
+    relation = np.array([result["relation_error"] for result in results])
     largest = abs(accuracy.largest_error_pct(trimmed))
     coverage = accuracy.trim_coverage_pct(trimmed)
     estimate = noise_estimate(header_path, netlist, folder, q_corner, temp)
@@ -172,6 +176,7 @@ def main():
     print(f"trim_step_pct = {np.mean([result['step'] for result in results]):.4f}")
     print(f"offset_sigma_mv = {np.std(offsets, ddof=1) * 1e3:.4f}")
     print(f"offset_drift_max_mv = {np.max(np.abs(drift)) * 1e3:.4f}")
+    print(f"offset_relation_error_max_mv = {np.max(np.abs(relation)) * 1e3:.4f}")
     print(f"event_charge_pc = {q_corner * 1e12:.4f}")
     print(f"ripple_shift_mv = {ripple_shift(q_corner, 6.0 / regulation.R_DIV) * 1e3:.4f}")
     print(f"noise_divider_uv_rms = {estimate.divider * 1e6:.3f}")

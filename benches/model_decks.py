@@ -8,7 +8,6 @@ SAMPLE = """divider ratio at every trim code, preamplifier operating point and c
 
 vsupply vdd 0 {{vdd}}
 vcore vdd_core 0 {{vdd_core}}
-vflag search_flag 0 dc {search}
 
 * bias, the unit diode fed with 1 ua and the 50 ff of the bias cell
 ibias vdd nbias dc 1u
@@ -49,12 +48,11 @@ xload cmp cmp_core vdd_core 0 level_down
 .control
 set num_threads=1
 option noinit
-save vout vfb vref cmp search_flag xcmp.amp_fb xcmp.amp_ref vvout#branch
+save vout vfb vref cmp xcmp.amp_fb xcmp.amp_ref vvout#branch
 setplot const
 let high = @vsupply[dc]
 let half = high / 2
 let ratio = vector(16) * 0
-let flag = 0
 let current = 0
 let offset = 0
 let feedback = 0
@@ -93,7 +91,6 @@ while code < 16
   alter vtapb3 dc = level
   op
   let ratio[code] = v(vfb) / v(vout)
-  let flag = v(search_flag)
   if code = 8
     let current = -i(vvout)
   end
@@ -139,43 +136,42 @@ let preamp_gain = -slope
 echo "preamp_offset_uv = $&preamp_offset_uv"
 echo "preamp_gain = $&preamp_gain"
 
-* bisection of vout about the preamplifier's balance, two decisions a step as in the comparator bench
-if flag > 0.5
-  let estimate = (1.2 + preamp_offset_uv * 1e-6) / ratio[8]
-  let low = estimate - {span} / ratio[8]
-  let top = estimate + {span} / ratio[8]
-  let bottom = low
-  let ceiling = top
-  let step = 0
-  while step < {steps}
-    let middle = (low + top) / 2
-    alter vvout dc = middle
-    tran 1n 240n
-    meas tran decision find v(cmp) at=240n
-    if step = 0
-      meas tran feedback_first avg v(vfb) from=140n to=240n
-      meas tran reference_first avg v(vref) from=140n to=240n
-      let ratio_tran = feedback_first / middle
-      let reference = reference_first
-    end
-    if decision > half
-      let top = middle
-    else
-      let low = middle
-    end
-    destroy $curplot
-    let step = step + 1
+* bisection of vout about the offset that the preamplifier and the given latch offset predict,
+* two decisions a step as in the comparator bench
+let estimate = (1.2 + preamp_offset_uv * 1e-6 + ({latch}) / preamp_gain) / ratio[8]
+let low = estimate - {span} / ratio[8]
+let top = estimate + {span} / ratio[8]
+let bottom = low
+let ceiling = top
+let step = 0
+while step < {steps}
+  let middle = (low + top) / 2
+  alter vvout dc = middle
+  tran 1n 240n
+  meas tran decision find v(cmp) at=240n
+  if step = 0
+    meas tran feedback_first avg v(vfb) from=140n to=240n
+    meas tran reference_first avg v(vref) from=140n to=240n
+    let ratio_tran = feedback_first / middle
+    let reference = reference_first
   end
-  let offset_uv = (ratio_tran * (low + top) / 2 - reference) * 1e6
-  if low > bottom
-    if top < ceiling
-      echo "offset_uv = $&offset_uv"
-    else
-      echo "search: cmp never high"
-    end
+  if decision > half
+    let top = middle
   else
-    echo "search: cmp never low"
+    let low = middle
   end
+  destroy $curplot
+  let step = step + 1
+end
+let offset_uv = (ratio_tran * (low + top) / 2 - reference) * 1e6
+if low > bottom
+  if top < ceiling
+    echo "offset_uv = $&offset_uv"
+  else
+    echo "search: cmp never high"
+  end
+else
+  echo "search: cmp never low"
 end
 .endc
 .end

@@ -24,7 +24,7 @@ def printed(error_mid_pct=0.0, step_pct=-0.4, offset_uv=0.0, preamp_uv=0.0, gain
 
 
 def test_sample_figures_in_si_units():
-    sample = bench.sample_figures(printed(offset_uv=700.0, preamp_uv=580.0, gain=26.0), search=True)
+    sample = bench.sample_figures(printed(offset_uv=700.0, preamp_uv=580.0, gain=26.0))
     assert sample["ratios"][accuracy.CODE_MID] == pytest.approx(0.2)
     assert sample["ratios"][0] < sample["ratios"][15]
     assert sample["offset"] == pytest.approx(700e-6)
@@ -33,15 +33,8 @@ def test_sample_figures_in_si_units():
     assert sample["i_div"] == pytest.approx(1.2e-6)
 
 
-def test_corner_run_needs_no_bisection():
-    found = printed()
-    del found["offset_uv"]
-    assert bench.sample_figures(found, search=False)["offset"] is None
-    with pytest.raises(blocks.BlockError):
-        bench.sample_figures(found, search=True)
-
-
 @pytest.mark.parametrize("name, value", [("ratio_ppm_3", None), ("preamp_gain", None), ("idiv_na", None),
+                                         ("offset_uv", None),
                                          ("preamp_gain", float("nan")), ("preamp_gain", -20.0),
                                          ("ratio_ppm_8", -1.2e6)])
 def test_missing_or_garbled_figure_fails(name, value):
@@ -51,11 +44,11 @@ def test_missing_or_garbled_figure_fails(name, value):
     else:
         found[name] = value
     with pytest.raises(blocks.BlockError):
-        bench.sample_figures(found, search=True)
+        bench.sample_figures(found)
 
 
 def trimmed(error_mid_pct, step_pct=-0.4, **offsets):
-    sample = bench.sample_figures(printed(error_mid_pct, step_pct, **offsets), search=True)
+    sample = bench.sample_figures(printed(error_mid_pct, step_pct, **offsets))
     return bench.trim_sample(sample, sample, 2.7e-12, 2.7e-12)
 
 
@@ -84,11 +77,11 @@ def test_divider_in_the_wrong_direction_fails_the_band():
     assert result["step"] == pytest.approx(0.4, rel=0.01)
 
 
-def test_offset_drift_to_the_corner():
-    trim = bench.sample_figures(printed(offset_uv=900.0, preamp_uv=500.0, gain=25.0), search=True)
-    found = printed(preamp_uv=400.0, gain=50.0)
-    del found["offset_uv"]
-    corner = bench.sample_figures(found, search=False)
+def test_offset_at_the_corner_is_the_bisected_one_and_the_relation_is_checked():
+    trim = bench.sample_figures(printed(offset_uv=900.0, preamp_uv=500.0, gain=25.0))
+    corner = bench.sample_figures(printed(offset_uv=700.0, preamp_uv=400.0, gain=50.0))
     result = bench.trim_sample(trim, corner, 2.7e-12, 2.7e-12)
-    assert result["offset_corner"] == pytest.approx(600e-6)
     assert result["offset_trim"] == pytest.approx(900e-6)
+    assert result["offset_corner"] == pytest.approx(700e-6)
+    assert result["relation_error"] == pytest.approx(100e-6)
+    assert result["untrimmed"] == pytest.approx(100 * (3.5e-3 + 1.28e-3) / 6, abs=0.005)
