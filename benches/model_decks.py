@@ -38,7 +38,7 @@ rtapb1 tapbdrive1 tapb1 200
 rtapb2 tapbdrive2 tapb2 200
 rtapb3 tapbdrive3 tapb3 200
 
-* clock, falling edges at 50, 150 and 250 ns
+* clock, falling edges at 50 and 150 ns
 vclock clock_drive 0 pulse({{vdd}} 0 50n 1n 1n 49n 100n)
 rclock clock_drive clk_hv 200
 
@@ -137,7 +137,9 @@ echo "preamp_offset_uv = $&preamp_offset_uv"
 echo "preamp_gain = $&preamp_gain"
 
 * bisection of vout about the offset that the preamplifier and the given latch offset predict,
-* two decisions a step as in the comparator bench
+* two decisions a step as in the comparator bench, the second read 50 ns after its edge
+* the step is held to 0.5 ns, because without it sample 7 at slow_cold stopped with a time step
+* too small at nbias 5 ns after a falling edge, as comparator bench runs have
 let estimate = (1.2 + preamp_offset_uv * 1e-6 + ({latch}) / preamp_gain) / ratio[8]
 let low = estimate - {span} / ratio[8]
 let top = estimate + {span} / ratio[8]
@@ -147,11 +149,11 @@ let step = 0
 while step < {steps}
   let middle = (low + top) / 2
   alter vvout dc = middle
-  tran 1n 240n
-  meas tran decision find v(cmp) at=240n
+  tran 1n 200n 0 0.5n
+  meas tran decision find v(cmp) at=200n
   if step = 0
-    meas tran feedback_first avg v(vfb) from=140n to=240n
-    meas tran reference_first avg v(vref) from=140n to=240n
+    meas tran feedback_first avg v(vfb) from=100n to=200n
+    meas tran reference_first avg v(vref) from=100n to=200n
     let ratio_tran = feedback_first / middle
     let reference = reference_first
   end
