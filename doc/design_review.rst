@@ -131,9 +131,12 @@ Cases of the second reading
        gate level at all. Covered by the stress bench.
    * - S3
      - The trim row re-trims at each corner, so drift after trim is never measured.
-     - held for the plan, not built yet
-     - The model will choose each Monte Carlo sample's code once at 3.3 V and 27 C and hold it over the
-       supply and temperature extremes. Listed in signoff/pending with the model.
+     - held for the plan, fixed, run
+     - The model bench chooses each Monte Carlo sample's code once, from its error at code 8 at the
+       corner's process, 3.3 V and 27 C, and holds it at the corner's supply and temperature. Largest
+       error after trim over 24 samples 0.217, 0.192 and 0.244% at tt, slow_cold and fast_hot
+       (``signoff sim``, model from schematic blocks). The planted fault divider_tap_pair_swapped
+       raises it to 1.065% at tt.
    * - S4
      - phase_gen took the raw enable, so an en pulse between clock edges could cut an event short.
      - held for the plan, fixed
