@@ -1,16 +1,11 @@
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
 import blocks
+import model_monte_carlo as bench
 from model import accuracy
-
-PATH = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model.py"
-SPEC = importlib.util.spec_from_file_location("model_bench", PATH)
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
 
 
 def printed(error_mid_pct=0.0, step_pct=-0.4, offset_uv=0.0, preamp_uv=0.0, gain=25.0):

@@ -11,14 +11,14 @@ import sys
 
 import numpy as np
 
-# the root goes first, because this script's own name would hide the model package
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import blocks  # noqa: E402
 import model_decks  # noqa: E402
-from model import accuracy, noise, regulation  # noqa: E402
+import pump_blocks  # noqa: E402
+from model import accuracy, noise, power, regulation  # noqa: E402
 
 SAMPLES = 24
 TRIM_VDD = 3.3
@@ -31,13 +31,10 @@ SEARCH_STEPS = 8
 PUMP_INPUT_RATIO = 3.0
 
 
-def event_charge(corner, vdd, temp):
-    """Charge of one pumping event into the output at the corner's process, vdd and temp.
-
-    The pump's block simulation is not wired in yet, so this returns the architecture's budget,
-    q = C d with 6 pF fly capacitors and a 0.45 V stage drop, the same at every condition.
-    """
-    return 6e-12 * 0.45
+def event_charge(header_path, netlist, folder, condition):
+    """Charge of one pumping event into 6.0 V at the corner's process and the given vdd and temp."""
+    head = blocks.header(header_path, temp=condition[1], vdd=condition[0])
+    return pump_blocks.event_charge(head, netlist, pathlib.Path(folder) / "pump_trim")
 
 
 def sample_figures(found):
@@ -143,8 +140,9 @@ def main():
     trim_condition = (TRIM_VDD, TRIM_TEMP)
     corner_condition = (vdd, temp)
     same = np.isclose(vdd, TRIM_VDD) and np.isclose(temp, TRIM_TEMP)
-    q_trim = event_charge(corner_name, TRIM_VDD, TRIM_TEMP)
-    q_corner = event_charge(corner_name, vdd, temp)
+    pump = power.complete(pump_blocks.power_parameters(blocks.header(header_path), netlist, folder / "pump"))
+    q_corner = pump["q_event"]
+    q_trim = q_corner if same else event_charge(header_path, netlist, folder, trim_condition)
 
     seeds = list(range(1, SAMPLES + 1))
     results = []
@@ -196,6 +194,7 @@ def main():
         "trimmed_error_pct": largest,
         "trim_coverage_pct": coverage,
         "noise_mv_rms": estimate.total * 1e3,
+        "efficiency": power.curve_entry(pump),
     }, indent=1) + "\n")
 
 
