@@ -40,3 +40,25 @@ def test_rate_printed_per_run(tmp_path, capsys):
 
 def test_missing_folder_fails(tmp_path):
     assert bench_times.main([str(tmp_path)]) == 1
+
+
+def test_command_bench_timed_from_its_command_line(tmp_path, capsys):
+    import os
+    run = tmp_path / "spec" / "model" / "slow_cold"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 benches/model_monte_carlo.py\n")
+    (run / "command.log").write_text("trimmed_error_pct = 0.2\n")
+    os.utime(run / "command.log.cmd", (1000, 1000))
+    os.utime(run / "command.log", (1480, 1480))
+    assert bench_times.main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "model            slow_cold                     480 s" in out
+    assert "a simulated us" not in out
+
+
+def test_command_bench_without_log(tmp_path, capsys):
+    run = tmp_path / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 benches/model_monte_carlo.py\n")
+    assert bench_times.main([str(tmp_path)]) == 0
+    assert "no log" in capsys.readouterr().out

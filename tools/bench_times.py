@@ -8,16 +8,15 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def run_times(spec):
-    """Seconds of each run folder under spec/BENCH/RUN, from its deck to its log."""
+    """Seconds of each run folder under spec/BENCH/RUN, from its deck to its log, or from a command
+    bench's command line to its log."""
+    starts = [(deck, deck.with_name("run.log")) for deck in spec.glob("*/*/run.sp")]
+    starts += [(line, line.with_name("command.log")) for line in spec.glob("*/*/command.log.cmd")]
     times = []
-    for deck in sorted(spec.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
-        simulated = simulated_seconds(deck.read_text(errors="replace"))
-        if not log.is_file():
-            times.append((deck.parent.parent.name, deck.parent.name, None, simulated))
-            continue
-        times.append((deck.parent.parent.name, deck.parent.name, log.stat().st_mtime - deck.stat().st_mtime,
-                      simulated))
+    for start, log in sorted(starts):
+        simulated = simulated_seconds(start.read_text(errors="replace")) if start.suffix == ".sp" else None
+        seconds = log.stat().st_mtime - start.stat().st_mtime if log.is_file() else None
+        times.append((start.parent.parent.name, start.parent.name, seconds, simulated))
     return times
 
 
