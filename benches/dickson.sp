@@ -36,7 +36,10 @@ iload_d vout_d 0 10u
 * transient steps as with the controller present, which phase_gen needs to converge
 .option trtol=1
 
-.ic v(vout)=6.8 v(vmid)=4.6 v(vout_d)=5.0 v(n1)=3.0 v(n2)=4.5
+* both outputs start near where they settle at slow_cold, so that the window reads settled pumps.
+* A start at 6.8 V with vmid at 4.6 V found no operating point, and the transient fallback then
+* dropped every initial condition, so both pumps were still rising through the window
+.ic v(vout)=7.9 v(vmid)=5.3 v(vout_d)=5.15 v(n1)=3.0 v(n2)=4.5
 
 .control
 set num_threads=1
@@ -44,7 +47,24 @@ save v(vout) v(vout_d)
 tran 1n 4u 0 4n
 meas tran vout_pump avg v(vout) from=2u to=4u
 meas tran vout_dickson avg v(vout_d) from=2u to=4u
+meas tran pump_early avg v(vout) from=2u to=3u
+meas tran pump_late avg v(vout) from=3u to=4u
+meas tran dickson_early avg v(vout_d) from=2u to=3u
+meas tran dickson_late avg v(vout_d) from=3u to=4u
+let pump_drift_mv = (pump_late - pump_early) * 1000
+let dickson_drift_mv = (dickson_late - dickson_early) * 1000
 let vout_gain_v = vout_pump - vout_dickson
-print vout_pump vout_dickson vout_gain_v
+print vout_pump vout_dickson pump_drift_mv dickson_drift_mv
+
+* a pump still moving by more than 20 mV between the two halves of the window gives no figure
+if abs(pump_drift_mv) < 20
+  if abs(dickson_drift_mv) < 20
+    print vout_gain_v
+  else
+    echo "dickson: the baseline is not settled"
+  end
+else
+  echo "dickson: the pump is not settled"
+end
 .endc
 .end
