@@ -51,9 +51,11 @@ module ullboost_ctrl (
     if (!enable_meta) en_sync <= active & (toggle[0] != toggle[1]);
     else if (toggle == 2'b00) en_sync <= 1'b1;
 
+    // A falling event is granted only after a clock without one. The next decision cannot see it,
+    // so this keeps the events launched after the last low decision at two instead of three.
     if (running) begin
       toggle[0]  <= toggle[0] ^ grant_next[0];
-      grant_fall <= grant_next[1];
+      grant_fall <= grant_next[1] & ~grant_fall;
       ready      <= ready_next;
       if (!ready_next && start_step != 2'd3) start_count <= start_count + 4'd1;
     end else begin

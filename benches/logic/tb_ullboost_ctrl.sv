@@ -87,7 +87,7 @@ module tb_ullboost_ctrl;
       soft_index++;
     end
     if (running) expected_toggle[0] = expected_toggle[0] ^ grant[0];
-    expected_fall = grant[1];
+    expected_fall = grant[1] & ~expected_fall;
 
     if (armed) expected_en_sync = expected_en_sync || expected_toggle_before == 2'b00;
     else expected_en_sync = model_active && expected_toggle_before[0] != expected_toggle_before[1];
@@ -262,7 +262,7 @@ module tb_ullboost_ctrl;
     if (ready === 1'b1 && ready_before === 1'b0) begin
       handovers++;
       if (events_since_low > handover_events_max) handover_events_max = events_since_low;
-      if (events_since_low > 3)
+      if (events_since_low > 2)
         fail($sformatf("%0d events launched after the last low decision", events_since_low));
     end
     ready_before = ready;
