@@ -56,10 +56,11 @@ Enable and soft-start
 
 en is asynchronous. The controller synchronises it to clk and passes it on as en_sync, which the
 level shifter brings to the pump domain as en_hv. After en rises the controller runs a soft-start.
-It grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, as
-long as the comparator reports the output low. The first decision that reports it high ends the
+It grants events on 25, 50, 75 and then 100% of the clocks, four clocks a step, as long as the
+comparator reports the output low. An allowed clock gets its rising-edge event and, unless the clock
+before it had one, its falling-edge event. The first decision that reports the output high ends the
 soft-start, and the controller asserts ready on the edge that samples it and grants nothing on that
-edge. Up to three events granted on older decisions still launch after the last low decision. The
+edge. Up to two events granted on older decisions still launch after the last low decision. The
 output overshoots at this hand-over, which is listed under Open items.
 
 During start-up vfb is low, so the rail holds vpump low as well, and the first events move little

@@ -84,7 +84,7 @@ The planted fault in signoff/doubler.toml leads CFa's top plate round the cell o
 
 ## Operation
 
-The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants both events of a clock on 25, 50, 75 and then 100% of the clocks, four clocks a step, until the first decision that the output is high. From then on it grants at most one event a clock and asserts ready.
+The controller (rtl/ullboost_ctrl.sv) grants pumping events clock by clock. The comparator compares a trimmed fifth of the output (vfb) with the 1.2 V reference on each falling clock edge, and the controller samples its decision on the next rising edge. After en rises the controller runs a soft-start that grants events on 25, 50, 75 and then 100% of the clocks, four clocks a step, until the first decision that the output is high. An allowed clock gets both its events, except that no two clocks in a row get a falling-edge event, so at most two events granted on older decisions launch after that decision. From then on it grants at most one event a clock and asserts ready.
 
 Each granted event flips one of two toggles, toggle[0] on a rising and toggle[1] on a falling clock edge, and phase_gen pumps one event on every change of their exclusive OR. An event moves both doublers by half a cycle. phase_gen derives the six phases from five successively delayed copies of the side bit. The input switch of the rising side turns off first, then its bottom plate rises, then the other bottom plate falls, so the plates overlap and the output switches cannot conduct backwards. The falling side's input-switch gate is then reset to the stage input by a narrow strobe and boosted one rail step below it. An event starts about 1 ns after the toggle reaches phase_gen and takes about 21 ns. phase_gen has no clock, so a clock that grants nothing moves only the comparator and the clock's level shifter.
 

@@ -18,18 +18,18 @@ The controller grants pumping events clock by clock from the comparator decision
 
 phase_gen pumps one event on every change of toggle[0] xor toggle[1] while en_sync is high. Each toggle comes from one flop, so it never glitches, and the two change 50 ns apart at the closest. phase_gen therefore needs no clock of its own: an idle clock moves nothing in it, and the event starts about 2 ns after the edge that grants it, once the toggle has crossed its level shifter. Earlier the controller sent grant levels and phase_gen sampled them with flops on a delayed clock, which switched a delay cell and two clock trees on every clock edge whether or not an event was granted.
 
-en passes through a flop that is cleared asynchronously while en is low. cmp is sampled on every rising edge, so each decision made on a falling edge acts on the next clock. While ready is low and cmp is 0, the controller grants both events of an allowed share of clocks, toggle[0] on the rising edge and toggle[1] on the falling edge that follows. The share steps every four clocks, counted from the first clock after en_sync rises.
+en passes through a flop that is cleared asynchronously while en is low. cmp is sampled on every rising edge, so each decision made on a falling edge acts on the next clock. While ready is low and cmp is 0, the controller grants the rising-edge event (toggle[0]) on an allowed share of clocks. It grants the falling-edge event that follows (toggle[1]) on the same clocks, except after a clock whose falling-edge event was granted. The share steps every four clocks, counted from the first clock after en_sync rises.
 
-| Step | Clocks | Share | Granted clock index mod 4 |
-|---|---|---|---|
-| 0 | 0 to 3 | 25% | 0 |
-| 1 | 4 to 7 | 50% | 0, 2 |
-| 2 | 8 to 11 | 75% | 0, 1, 2 |
-| 3 | 12 on | 100% | all |
+| Step | Clocks | Share | Allowed clock index mod 4 | Events in four clocks |
+|---|---|---|---|---|
+| 0 | 0 to 3 | 25% | 0 | 2 |
+| 1 | 4 to 7 | 50% | 0, 2 | 4 |
+| 2 | 8 to 11 | 75% | 0, 1, 2 | 5 |
+| 3 | 12 on | 100% | all | 6 |
 
 The first cmp = 1 ends soft-start. The edge that samples it asserts ready and grants nothing. In regulation the controller grants at most one event a clock, on the rising edge, when cmp is 0. ready stays high until en falls.
 
-Events launched between the last low decision and the hand-over edge were granted on older decisions. There are at most three, the falling-edge event of the last low decision's own clock and both events of the next clock.
+Events launched between the last low decision and the hand-over edge were granted on older decisions. A falling-edge event launches on the same edge that strobes the comparator, so the next decision never sees it. The rising-edge event of the clock after the last low decision is therefore always stale, and so is one falling-edge event, either that clock's own or the one that launched as the last low decision was strobed. Because no two falling-edge events are granted on consecutive clocks, there are at most two stale events. With both events on every clock there were three, which carried the output past the 2% band (startup-overshoot-handover.md).
 
 ## Enable and disable
 
@@ -61,7 +61,7 @@ benches/logic/tb_ullboost_ctrl.sv drives the controller from a reference model o
 - en falling during a granted event, low glitches in soft-start, in regulation and across an edge, and high pulses shorter than a clock
 - re-enabling, and 500 random en changes with random comparator decisions from a fixed seed
 
-Any output that changes away from its own clock edge fails. The bench also fails when a case above was not reached. `make logic` (benches/logic/run.sh) compiles it into build/logic and prints `failures = N`, with a non-zero exit when a tool fails or no count is printed. It reported failures = 0 over 4,459 checked clocks and 1,102 events, with at most three events at a hand-over.
+Any output that changes away from its own clock edge fails. The bench also fails when a case above was not reached. `make logic` (benches/logic/run.sh) compiles it into build/logic and prints `failures = N`, with a non-zero exit when a tool fails or no count is printed. It fails a hand-over with more than two events after the last low decision. It reported failures = 0 over 4,487 checked clocks and 1,098 events, with at most two events at a hand-over.
 
 ## Physical flow
 
@@ -72,11 +72,11 @@ The script then runs the kit's KLayout DRC on one thread without the density rul
 | Figure | Value | Corner |
 |---|---|---|
 | setup_slack_ns | 29.14 | slow (1.08 V, 125 C) |
-| hold_slack_ns | 0.197 | fast (1.32 V, -40 C) |
+| hold_slack_ns | 0.219 | fast (1.32 V, -40 C) |
 | route_violations | 0 | |
 | antenna_violations | 0 | |
 | drc_violations | 0 | |
 | violations | 0 | |
 | gate_failures | 0 | |
 
-The synthesised block has 11 flops and 43 logic cells in 938 um2, 12% of the core after the clock tree. The worst setup path now ends at the falling-edge toggle flop, half a clock after the rising edge that grants its event. The flow's power report, at its default switching activity, gives 7.4 uW at the slow corner and 11.2 uW at the fast corner. These figures are from one `make flow` run of the toggle controller, which took 148 s on two cores.
+The synthesised block has 11 flops and 43 logic cells in 938 um2, 12% of the core after the clock tree. The worst setup path now ends at the falling-edge toggle flop, half a clock after the rising edge that grants its event. The flow's power report, at its default switching activity, gives 7.4 uW at the slow corner and 11.2 uW at the fast corner. The table is from one `signoff sim signoff/ullboost.toml flow` run of the controller with the falling-edge events spaced. The cell count, area and power above are from the `make flow` run before that change, which took 148 s on two cores.
