@@ -10,7 +10,8 @@ A higher code raises the ratio and so lowers the regulated output.
 The string has five sections of 4 units and 8 steps, with taps string_0 to string_15 in the lowest two.
 The compensation capacitors grow upwards by k times 0.13 pF, the parasitic of one section with its share of the tap tree.
 Their 3 pF base keeps the comparator's input, which changes with the corner, a small share of vfb's node.
-C1 is 0.12 pF smaller for that input, which centres the lag between the slow and fast corners.
+C1 is 0.33 pF smaller for that input, so vfb lags little under the start-up ramp at slow_cold and leads at fast_hot.
+A lag delays the hand-over to regulation and adds to the overshoot, where a lead only advances it.
 vdd is not used by the NMOS tap tree.} -1060 -940 0 0 0.25 0.25 {}
 T {tap tree, bit 0 next to the string
 all 30 switches w=1u l=0.5u,
@@ -431,9 +432,9 @@ T {3 pF base plus three parasitics} -440 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -200 640 0 0 {name=C2 model=cap_cmim w=45.7e-6 l=45.7e-6 m=1 spiceprefix=X}
 T {3 pF base plus one
 parasitic} -330 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 2100 0 0 {name=C1 model=cap_cmim w=43.8e-6 l=43.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 2100 0 0 {name=C1 model=cap_cmim w=42.2e-6 l=42.2e-6 m=1 spiceprefix=X}
 T {3 pF base less
-0.12 pF for the
+0.33 pF for the
 comparator} -330 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 560 3 0 {name=M16 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 680 3 0 {name=M15 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

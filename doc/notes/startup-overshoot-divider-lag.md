@@ -60,4 +60,5 @@ and the lag decays by only 14% in the 0.5 us after the staircase at slow_cold. T
 lasts several microseconds, so the lag there can grow further toward its steady value, which the
 0.12 pF taken from C1 should lower at slow_cold and turn into a lead at fast_hot. A comparator input
 whose capacitance is smaller, or varies less with the corner, would remove the cause. The whole-circuit
-start-up has not been run again, so the row stays open in the pending list (startup_overshoot).
+start-up later showed the lag growing to 135 mV at slow_cold over the ramp, and the stale events of the
+hand-over filling the 2% band on their own (startup-overshoot-handover.md).
