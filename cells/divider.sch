@@ -10,8 +10,8 @@ A higher code raises the ratio and so lowers the regulated output.
 The string has five sections of 4 units and 8 steps, with taps string_0 to string_15 in the lowest two.
 The compensation capacitors grow upwards by k times 0.13 pF, the parasitic of one section with its share of the tap tree.
 Their 3 pF base keeps the comparator's input, which changes with the corner, a small share of vfb's node.
-C1 is 0.33 pF smaller for that input, so vfb lags little under the start-up ramp at slow_cold and leads at fast_hot.
-A lag delays the hand-over to regulation and adds to the overshoot, where a lead only advances it.
+C1 is 0.33 pF smaller for that input, so under the start-up ramp vfb leads the output a little at every corner.
+A lag would delay the hand-over to regulation and add to the overshoot, where a lead only advances it.
 vdd is not used by the NMOS tap tree.} -1060 -940 0 0 0.25 0.25 {}
 T {tap tree, bit 0 next to the string
 all 30 switches w=1u l=0.5u,
