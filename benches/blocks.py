@@ -7,7 +7,7 @@ import subprocess
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 FAILURE = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"could not find|unknown subckt|singular matrix",
+                     r"could not find|unknown subckt|singular matrix|mismatched xspice/co-simulator",
                      re.IGNORECASE)
 
 

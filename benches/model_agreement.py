@@ -21,6 +21,7 @@ from model import power  # noqa: E402
 LOAD = 10e-6
 CONFIGURATION = ROOT / "signoff" / "ullboost.toml"
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+COSIMULATION = re.compile(r'(sim_args\s*=\s*\[\s*")([^"]+)(")', re.IGNORECASE)
 
 # printed figures, with the unit each is scaled to
 FIGURES = {
@@ -61,11 +62,30 @@ def bench(name):
     return entries[0]
 
 
-def regulation_deck(header_text, netlist_path):
-    """The regulation bench's own deck under this corner's header and netlist."""
+def link_cosimulation(deck, folder):
+    """ngspice lowers the case of a path in sim_args, so each co-simulated file is linked into the run
+    folder under a lower-case name and the deck names the link."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def link(match):
+        target = pathlib.Path(match.group(2))
+        if not target.is_file():
+            raise blocks.BlockError(f"no co-simulation file {target}")
+        place = folder / f"cosim{match.start()}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target.resolve())
+        return f"{match.group(1)}./{place.name}{match.group(3)}"
+
+    return COSIMULATION.sub(link, deck)
+
+
+def regulation_deck(header_text, netlist_path, folder):
+    """The regulation bench's own deck under this corner's header and netlist, to run in folder."""
     text = (ROOT / bench("regulation")["deck"]).read_text()
     title, _, body = text.partition("\n")
-    return f"{title}\n{header_text.rstrip()}\n.include {netlist_path}\n{expand(body)}\n"
+    deck = f"{title}\n{header_text.rstrip()}\n.include {netlist_path}\n{expand(body)}\n"
+    return link_cosimulation(deck, folder)
 
 
 def regulation_figures(folder):
@@ -91,7 +111,8 @@ def main():
         parameters = power.complete(measured)
         point = power.operating_point(parameters, LOAD)
 
-        blocks.run(regulation_deck(header_text, netlist_path), folder / "regulation", "regulation")
+        blocks.run(regulation_deck(header_text, netlist_path, folder / "regulation"), folder / "regulation",
+                   "regulation")
         transistor = regulation_figures(folder / "regulation")
         if "eff_pct" not in transistor:
             raise blocks.BlockError("the regulation run gave no efficiency")

@@ -61,3 +61,10 @@ def test_run_fails_on_error_and_missing_figure(tmp_path):
     broken = good.replace("r1 a 0 1k", "x1 a 0 nocell")
     with pytest.raises(blocks.BlockError):
         blocks.run(broken, tmp_path, "broken")
+
+
+def test_cosimulation_that_loaded_nothing_fails(tmp_path):
+    deck = ("cosimulation deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n"
+            "echo \"Warning: mismatched XSPICE/co-simulator input counts: 3/0.\"\necho \"level = 1\"\n.endc\n.end\n")
+    with pytest.raises(blocks.BlockError, match="mismatched"):
+        blocks.run(deck, tmp_path, "cosim")
