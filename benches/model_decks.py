@@ -2,8 +2,9 @@
 
 SAMPLE = """divider ratio at every trim code, preamplifier operating point and comparator offset of one sample
 {header}
-* tighter than the configuration's reltol=3e-4, as in the comparator bench
-.options reltol=1e-4
+* tighter than the configuration's reltol=3e-4, as in the comparator bench, so that a search step that
+* lands on the trip point resolves
+.options reltol=5e-5
 .include {netlist}
 
 vsupply vdd 0 {{vdd}}

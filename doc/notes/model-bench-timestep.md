@@ -6,10 +6,12 @@ nbias", 5 ns after the first falling edge of clk_hv, while the latch regenerated
 non-zero on it, so the row got no value. The same deck stops in the same place when run alone, and
 it stops with the bias cell in place of the unit diode as well.
 
-Cause. Not traced. It is the same stop as in the comparator bench (comparator-offset-run-stopped.md),
-at the same node and the same phase of the clock.
+Cause. The same as in the comparator bench (comparator-offset-run-stopped.md): a bisection step lands
+within a few uV of the trip point, and the latch sits balanced for some ns after its strobe. The first
+fix below held the search's transient steps to 0.5 ns, which got every run of the three corners
+through, but in the CI check the planted divider fault moved the trip points, and sample 2 at
+slow_cold stopped the same way at 55.8 ns.
 
-Fix. The search's transient steps are held to 0.5 ns. The deck then completes with the same offset
-within the search's resolution, and every run of the three corners completed. The cause inside the
-solver was not found, so the margin is unknown. To pay for the smaller steps, each search step now
+Fix. The search's tolerance is reltol=5e-5, as in the comparator bench, besides the 0.5 ns steps.
+That sample's deck then completes (offset -1.286 mV). To pay for the smaller steps, each search step
 ends 50 ns after its second decision instead of 90 ns.
