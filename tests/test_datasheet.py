@@ -311,3 +311,19 @@ def test_committed_tables_match_their_data(tmp_path):
     assert readme.read_text() == (ROOT / "README.md").read_text()
     assert ((tmp_path / "doc" / "datasheet_characteristics.rst").read_text()
             == (ROOT / "doc" / "datasheet_characteristics.rst").read_text())
+
+
+def test_command_bench_with_cells_names_its_extracted_blocks(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "doubler"\nlayout = "doubler.mag"\n\n[[cell]]\nname = "driver"\n'
+                      'layout = "driver.mag"\n\n[[bench]]\nname = "model"\ncommand = "python3 x.py"\n'
+                      'cell = ["divider", "driver", "doubler"]\n\n[[bench]]\nname = "flow"\ncommand = "sh f.sh"\n')
+    extractions = datasheet.bench_extractions(config)
+    assert extractions == {"model": ["doubler", "driver"]}
+    values = [datasheet.Value("trimmed_output", "tt", 0, 0.2, "%", "schematic")]
+    assert (datasheet.row_source("trimmed_output", "model", values, extractions)
+            == "model from blocks, schematic, doubler and driver extracted")
+    configured = [datasheet.Value("flow_violations", "tt", 0, 0.0, "", "configured")]
+    assert datasheet.row_source("flow_violations", "flow", configured, extractions) == "routed controller"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.row_source("other", "nobench", values, extractions)

@@ -263,14 +263,18 @@ def deck_cells(deck, seen=None):
 
 
 def bench_extractions(config_path=CONFIG):
-    """Drawn cells that each deck bench simulates from their extraction."""
+    """Drawn cells that each deck bench, or command bench with its own cells, simulates from their extraction."""
     config = read_toml(config_path)
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     extractions = {}
     for bench in config.get("bench", []):
         if "deck" in bench:
             cells = deck_cells(ROOT / bench["deck"])
-            extractions[bench["name"]] = [cell for cell in drawn if cell in cells]
+        elif "cell" in bench:
+            cells = [bench["cell"]] if isinstance(bench["cell"], str) else bench["cell"]
+        else:
+            continue
+        extractions[bench["name"]] = [cell for cell in drawn if cell in cells]
     return extractions
 
 
@@ -301,8 +305,11 @@ def row_source(row, bench, values, extractions):
             raise DatasheetError(f"row {row}: no source is known for command bench {bench}")
         return COMMAND_SOURCES[bench]
     if bench not in extractions:
-        raise DatasheetError(f"row {row}: bench {bench} is not a deck of the configuration")
-    return extraction_label(extractions[bench])
+        raise DatasheetError(f"row {row}: bench {bench} is neither a deck nor a command with cells")
+    label = extraction_label(extractions[bench])
+    if bench in COMMAND_SOURCES:
+        return f"{COMMAND_SOURCES[bench]} from blocks, {label}"
+    return label
 
 
 # figures
@@ -680,7 +687,7 @@ def run(args):
     lines = build_lines(values, limit_rows, pending, extractions)
 
     if not args.data:
-        for bench in sorted({line.bench for line in lines if line.source.startswith("schematic")}):
+        for bench in sorted({line.bench for line in lines if "schematic" in line.source}):
             check_extraction(spec_folder, bench, extractions[bench])
 
     if args.without_model:
