@@ -60,8 +60,9 @@ It grants events on 25, 50, 75 and then 100% of the clocks, four clocks a step, 
 comparator reports the output low. An allowed clock gets its rising-edge event and, unless the clock
 before it had one, its falling-edge event. The first decision that reports the output high ends the
 soft-start, and the controller asserts ready on the edge that samples it and grants nothing on that
-edge. Up to two events granted on older decisions still launch after the last low decision. The
-output overshoots at this hand-over, which is listed under Open items.
+edge. Up to two events granted on older decisions still launch after the last low decision, so the
+output overshoots its final value by 24 mV at tt, 104 mV at slow_cold and 20 mV at fast_hot (start-up
+bench, schematic with the doubler and driver extracted, CI check).
 
 During start-up vfb is low, so the rail holds vpump low as well, and the first events move little
 charge and stress nothing. vpump rises with the output until it reaches its regulation level.
@@ -266,8 +267,13 @@ mismatch and comparator offset before and after trim, and an estimate of the out
    trim. Each sample keeps the code chosen for it at 3.3 V and 27 C. The dashed lines are the
    specification's limits. Model bench, clean-clone CI check.
 
-In this release the model is not built yet, so neither plot is drawn and the model's rows have no
-figure.
+The model bench draws 24 mismatch samples of the divider and the comparator at each corner. The code of
+each sample is chosen as production test would choose it, from the output error at code 8 at 3.3 V and
+27 C and the nominal step of -0.4% a code, and it is then held at the corner's supply and temperature.
+Every sample of the CI check lies within 0.5% after trim at every corner, with codes 8 to 10. The output
+noise is 0.55 mV rms at tt, 0.38 mV at slow_cold and 0.96 mV at fast_hot (CI check, model). It is an
+estimate from ``.noise`` of the divider, the comparator's preamplifier and the rail, referred to the
+output, because ngspice has no periodic noise analysis.
 
 Layout
 ------
@@ -290,22 +296,13 @@ the CI check and are extracted with capacitance only. The pictures below are dra
 Open items
 ----------
 
-The rows marked open in the table are not met in this release:
+Every binding row of the specification is met in this release. The open-item list of the release
+(signoff/pending) also records these:
 
-- The output error after trim and the model's efficiency against the transistors have no figure,
-  because the model is not built yet.
-- The comparator offset row is void, because one of its 90 mismatch runs (slow_cold, sample 25)
-  stopped with a time step too small. The note under the table gives the sigmas of the offsets that
-  the runs printed, but the row itself is not met.
-
-The open-item list of the release (signoff/pending) also records these:
-
-- The output overshoots its final value after the hand-over by more than the 2% band at tt and
-  slow_cold. The start-up time of the table includes that overshoot.
 - A regulation run under mismatch starts from its corner's nominal settled state, so a sample whose
   reservoirs settle elsewhere gets no efficiency. No row judges efficiency under mismatch.
 - The re-enable after 30 us off with 10 uA at fast_hot ends before the hand-over, so its terminal pairs
   after the hand-over are not covered. These disable cases run outside CI.
-- The planted circuit fault that moves a figure of the model waits for the model.
+- A whole-circuit microsecond costs more than the 30 s of one thread that the plan aims at.
 
 The efficiency misses the 30% stretch at fast_hot. Stretch rows gate nothing.

@@ -28,7 +28,8 @@ Findings of the first review
        0.3 V. vpump starts near 1.5 V and reaches 2.7 V in regulation at tt. The rail bench prints both
        levels.
      - Stress bench at 3.6 V at every corner, one figure for the first events, each soft-start step,
-       the hand-over and regulation: 3.72 V at tt and 3.71 V at fast_hot (phase_gen's first delay cell), 4.94 V at slow_cold (stage 2 reset switch, open) (CI check). Rail bench, row rail_stability:
+       the hand-over and regulation: 3.727, 3.756 and 3.715 V at tt, slow_cold and fast_hot, all in level
+       shifters and phase_gen (CI check, extracted core). Rail bench, row rail_stability:
        68.2, 63.7 and 74.8 deg at tt, slow_cold and fast_hot, vpump 1.50, 1.61 and 1.38 V at vfb = 0 and 2.70, 2.81 and 2.58 V at 1.2 V (CI check).
    * - R2
      - An input-switch gate reset to the fly capacitor's top plate copies the stage drop, and the boost
@@ -38,8 +39,8 @@ Findings of the first review
        holds the off level. The boost step starts from vin, so gate to source is one vpump swing.
      - Doubler bench (``make doubler-check``), largest pair of every device: 3.32 V at tt, 3.52 V at
        slow_cold and 3.62 V at fast_hot, each a driver input at vdd (``signoff sim``, schematic, with the
-       strobe at vdd swing and the rail of D1). In the whole circuit at slow_cold the strobe at vdd swing
-       overstresses the reset switch MR (4.94 V, stress bench), see D1 and signoff/pending.
+       strobe at vdd swing and the rail of D1). The reset switch MR's 4.94 V at slow_cold in the whole circuit was fixed by
+       the keepers of the start-up row below.
    * - R3
      - If the falling bottom plate leads, the output switch of the low capacitor conducts backwards.
      - serious
@@ -73,11 +74,13 @@ Findings of the first review
    * - R6
      - Up to three events granted on older decisions launch after the first high decision.
      - moderate
-     - Three events are budgeted. The controller grants nothing on the clock that samples the first high
-       decision.
-     - Controller bench: at most three events after the last low decision (handover_events_max 3).
-       Start-up bench overshoot_mv: 171 mV at tt, 355 mV at slow_cold and 49.5 mV at fast_hot (CI check). The larger events of the higher rail take
-       the overshoot past the 2% band at slow_cold, open in signoff/pending (startup_overshoot).
+     - The controller grants nothing on the clock that samples the first high decision, and grants a
+       falling-edge event only after a clock without one, so at most two events launch after the last low
+       decision. The divider's C1 sits 0.33 pF under the common base, so vfb leads the output a little
+       under the start-up ramp (doc/notes/startup-overshoot-handover.md).
+     - Controller bench: at most two events after the last low decision (handover_events_max 2).
+       Start-up bench overshoot_mv: 24, 104 and 20 mV at tt, slow_cold and fast_hot, inside the 2% band
+       (CI check, extracted core).
    * - R7
      - An event step was under-estimated at fast_hot.
      - moderate
@@ -134,9 +137,10 @@ Cases of the second reading
      - held for the plan, fixed, run
      - The model bench chooses each Monte Carlo sample's code once, from its error at code 8 at the
        corner's process, 3.3 V and 27 C, and holds it at the corner's supply and temperature. Largest
-       error after trim over 24 samples 0.217, 0.192 and 0.244% at tt, slow_cold and fast_hot
-       (``signoff sim``, model from schematic blocks). The planted fault divider_tap_pair_swapped
-       raises it to 1.065% at tt.
+       error after trim over 24 samples 0.202, 0.167 and 0.294% at tt, slow_cold and fast_hot
+       (CI check, model from the extracted doubler and driver and the other cells' schematics). The planted fault divider_tap_pair_swapped
+       raised it to 1.065% at tt (``signoff sim`` of the faulted copy, with the event charge
+       still the architecture's budget) and is caught by the row in CI.
    * - S4
      - phase_gen took the raw enable, so an en pulse between clock edges could cut an event short.
      - held for the plan, fixed
@@ -240,6 +244,31 @@ Findings of the review of the first whole circuit
        reset node that a low top has left behind.
      - Stress bench at 3.6 V, clean-clone CI check with the extracted doubler and driver: largest pair
        3.726, 3.754 and 3.715 V at tt, slow_cold and fast_hot, all in level shifters and phase_gen.
+   * - bench load
+     - Before enable the start-up and stress benches' ideal 10 uA source pulled the output below ground
+       (-0.24 V at tt and -0.37 V at slow_cold at the operating point of the last CI check), through the
+       doublers' junctions, so both benches started from a state that no real load gives.
+     - moderate
+     - The testbench load is a sink with about 0.1 V of compliance that draws exactly 10 uA above 0.3 V,
+       so the regulation figures are unchanged.
+     - Start-up bench at slow_cold (``signoff sim``, extracted core): the output rests at 0.077 V before
+       enable.
+   * - offset run
+     - One comparator mismatch run stopped with a time step too small, so signoff voided the
+       comparator_offset row (doc/notes/comparator-offset-run-stopped.md).
+     - moderate
+     - A bisection step had landed within a few uV of the trip point and the latch sat balanced for
+       about 5 ns. The bench's tolerance went from reltol=1e-4 to 5e-5.
+     - Comparator bench, 30 samples at each corner (``signoff sim``, schematic): every run gives an
+       offset, sigma 0.911, 0.864 and 1.545 mV at tt, slow_cold and fast_hot.
+   * - Dickson window
+     - The Dickson comparison found no operating point from its initial conditions, and ngspice's
+       fallback dropped them, so both pumps were still rising through the window and the figure read
+       1.53 V (doc/notes/dickson-window-ramp.md).
+     - moderate
+     - Both outputs start near where they settle, and the gain is printed only when each output moves by
+       less than 20 mV between the halves of the window.
+     - Dickson bench at slow_cold (``signoff sim``, extracted core): 7.975 V against 5.153 V, 2.82 V.
 
 Disable cases
 -------------
