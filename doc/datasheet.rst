@@ -119,7 +119,7 @@ Ports
    * - clk
      - input
      - core
-     - 10 MHz clock
+     - 10 MHz clock, edges of 0.5 ns or slower (see Operating conditions)
    * - en
      - input
      - core
@@ -165,7 +165,10 @@ Operating conditions
    * - Temperature
      - -40 to 125 C, 27 C typical
    * - Clock clk
-     - 10 MHz
+     - 10 MHz. Rise and fall times at the pin must be 0.5 ns or longer, as in the testbenches, which
+       drive clk from a source with 0.5 ns edges through 200 Ohm. A faster edge, such as a core buffer
+       driving the pin directly, fails the specification's 3.8 V stress limit in the clock level
+       shifter at a 3.6 V supply.
    * - Reference vref
      - 1.2 V through 10 kOhm
    * - Bias current ibias

@@ -269,6 +269,12 @@ Findings of the review of the first whole circuit
      - Both outputs start near where they settle, and the gain is printed only when each output moves by
        less than 20 mV between the halves of the window.
      - Dickson bench at slow_cold (``signoff sim``, extracted core): 7.975 V against 5.153 V, 2.82 V.
+   * - clock edge
+     - No document gave the clk edge that the stress figures assume. Faster edges fail in the clock
+       level shifter.
+     - moderate
+     - The operating conditions require edges of 0.5 ns or slower.
+     - Stress row, run with such edges.
 
 Disable cases
 -------------

@@ -30,7 +30,7 @@ Figures of the clean-clone CI check (signoff run signoff/ullboost.toml under .ci
 | Output ripple, peak to peak (10 uA, in regulation) | at most 150 mV | 55.3 mV | 55.6 mV | 50.3 mV | schematic, doubler and driver extracted |
 | Efficiency (10 uA, every block included) | at least 20% (30% stretch) | 30.8% | 37.3% | 24.6% | schematic, doubler and driver extracted |
 | Start-up time (enable to within 2%, 100 pF and 10 uA) | at most 15 us | 7.66 us | 7.66 us | 8.06 us | schematic, doubler and driver extracted |
-| Largest voltage across a transistor terminal pair (3.6 V supply, start-up and regulation) | at most 3.8 V | 3.727 V | 3.756 V | 3.715 V | schematic, doubler and driver extracted |
+| Largest voltage across a transistor terminal pair (3.6 V supply, 0.5 ns clk edges through 200 Ohm, start-up and regulation) | at most 3.8 V | 3.727 V | 3.756 V | 3.715 V | schematic, doubler and driver extracted |
 | Supply current, no load (in regulation) | at most 50 uA | 22.4 uA | n/a | n/a | schematic, doubler and driver extracted |
 | Comparator input offset, sigma (mismatch, sigma of 30 samples a corner) | at most 4 mV | 0.908 mV | 0.864 mV | 1.545 mV | schematic |
 | Pump rail phase margin (drivers as load) | at least 45 deg | 68.2 deg | 63.7 deg | 74.8 deg | schematic, driver extracted |
@@ -122,7 +122,7 @@ When en falls the controller grants nothing more, squares the toggles with one l
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | pump supply and ground |
 | vdd_core | supply | 1.08 to 1.32 V | controller and level shifter low side |
-| clk | input | core | 10 MHz clock |
+| clk | input | core | 10 MHz clock, edges of 0.5 ns or slower (datasheet, Operating conditions) |
 | en | input | core | enable, asynchronous |
 | trim[3:0] | input | core | static trim code, 8 is mid code |
 | vref | input | analog | 1.2 V reference, 10 kOhm source |
